@@ -17,11 +17,12 @@ NETLISTS    := $(LEAF_CELLS:%=$(BUILD)/cells/%.spice)
 SIGNOFF_CONFIGS := $(wildcard signoff/navela*.toml)
 KIT_CELLS   := $(BUILD)/kit/sky130_fd_sc_hd.spice
 
-.PHONY: all cells schematics seq kit sim plots test clean
+.PHONY: all cells schematics seq kit layout sim plots crossings test clean
 .PRECIOUS: cells/%.sch cells/%.sym
-all: cells seq kit
+all: cells seq kit layout
 
 include mk/seq.mk
+include mk/layout.mk
 
 # ----------------------------------------------------------------------
 # Leaf cells: source to schematic, schematic to netlist
@@ -64,6 +65,19 @@ plots: all
 	signoff sim signoff/navela.toml gmz --corner tt
 	$(PYTHON) tools/plots.py loop $(SIM_RUNS).loopgain/spec/loopgain/tt/loopgain.dat doc/loop_gain.png
 	$(PYTHON) tools/plots.py gmz $(SIM_RUNS).gmz/spec/gmz/tt/gmz_response.dat doc/gmz_response.png
+
+# ----------------------------------------------------------------------
+# Range crossings, outside CI
+# ----------------------------------------------------------------------
+# Each block's shortest bench, and the wake, at the five crossings of process, supply, temperature
+# and passives that the three locked corners leave out. The table lands in build/crossings.
+CROSSINGS        := ss_hot,ff_low_hot,ff_low_cold,ss_passive_low,ff_passive_high
+CROSSING_BENCHES := bias bias_line ss ea gmz aux pg ls seq dropout iq stb loadstep psrr pd wake
+
+crossings: all
+	set -o pipefail; signoff sim crossings/navela_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
+	    --samples 0 -j $(shell nproc) --out $(BUILD)/crossings | tee $(BUILD)/crossings.log
+	@echo "table: $(BUILD)/crossings/spec/table.md"
 
 test: all
 	$(PYTHON) -m pytest -q tests

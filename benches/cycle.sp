@@ -3,8 +3,9 @@
 * ======================================================================
 .include benches/navela_cells.inc
 
-* Tighten charge tolerance and shunt every node, because the kit flops lose state at 0.2 us steps
-.option cshunt=2f chgtol=1e-16 reltol=1e-4
+* Tighten charge tolerance, shunt every node and integrate with gear, because the kit flops
+* lose state at 0.2 us steps and ring under the trapezoidal rule (see benches/seq.sp)
+.option cshunt=2f chgtol=1e-16 reltol=1e-4 method=gear
 
 * ----------------------------------------------------------------------
 * Supplies, reference, clock and enable

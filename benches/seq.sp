@@ -12,7 +12,10 @@ Sequencer bench
 * The kit cells carry no junction areas, so a flop's inner nodes hold far less charge than the
 * default tolerance. At steps near 0.2 us the solver then lets data through on the falling clock
 * edge. Tighter tolerances and a 2 fF shunt on every node give the same sequence as a 1 ns step.
-.option cshunt=2f chgtol=1e-16 reltol=1e-4
+* Integrate with gear as well. Under the trapezoidal rule these nearly bare nodes ring, and at ff,
+* 2.4 V, a 1.62 V logic rail and -20 C a holding flop lost its state before its clock rose, even
+* at 10 ns steps.
+.option cshunt=2f chgtol=1e-16 reltol=1e-4 method=gear
 
 * ----------------------------------------------------------------------
 * Supplies
@@ -54,7 +57,7 @@ C_wire_ss_rel_vin_bar  ss_rel_vin_bar  0 0.2p
 
 .control
 set num_threads=1
-save v(vlogic) v(en) v(bias_en) v(ss_rel) v(pg)
+save v(vlogic) v(en) v(bias_en) v(ss_rel) v(pg) v(pg_cmp) v(clk)
 tran 0.1u 720u 0 0.2u
 
 let half = vecmax(v(vlogic)) / 2
@@ -71,6 +74,24 @@ meas tran t_pg   trig v(en) val=$&half rise=1 targ v(pg)      val=$&half rise=1
 let bias_us = t_bias * 1e6
 let ramp_us = t_ramp * 1e6
 let pg_us   = t_pg * 1e6
+
+* ----------------------------------------------------------------------
+* Clock cycles from pg_cmp to PG
+* ----------------------------------------------------------------------
+* Count the rising clock edges after pg_cmp rises, up to and including the one that raises PG:
+* two synchroniser flops and eight filter samples make ten
+let t_cmp = -1
+let t_pg_rise = -1
+let t_edge = -1
+let t_edge_next = -1
+meas tran t_cmp       when v(pg_cmp)=$&half rise=1
+meas tran t_pg_rise   when v(pg)=$&half rise=1
+meas tran t_edge      when v(clk)=$&half rise=1 from=$&t_cmp
+meas tran t_edge_next when v(clk)=$&half rise=2 from=$&t_cmp
+let pg_cycles = 0
+if (t_edge > t_cmp) & (t_edge_next > t_edge) & (t_pg_rise > t_edge)
+  let pg_cycles = floor((t_pg_rise - t_edge)/(t_edge_next - t_edge)) + 1
+end
 
 * ----------------------------------------------------------------------
 * Power-good filter
@@ -105,6 +126,7 @@ let off_us = off * 1e6
 echo "bias_us = $&bias_us"
 echo "ramp_us = $&ramp_us"
 echo "pg_us = $&pg_us"
+echo "pg_cycles = $&pg_cycles"
 echo "glitch_kept = $&glitch_kept"
 echo "pg_drop = $&pg_drop"
 echo "off_us = $&off_us"

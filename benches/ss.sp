@@ -28,13 +28,23 @@ VFB      fb_src   0      0.4
 RFB      fb_src   fb     33k
 
 * ----------------------------------------------------------------------
+* Reference and pass gate
+* ----------------------------------------------------------------------
+* GATE stands at VIN until release and then 1.5 V below it, as when the
+* pass carries the ramp current, through the second stage's 47 kohm load
+VREF     vref_src 0      1.2
+RREF     vref_src vref   1k
+VGATE    gate_src 0      PWL(0 {vdd} {t_release} {vdd} {t_release+1u} {vdd-1.5})
+RGATE    gate_src gate   47k
+
+* ----------------------------------------------------------------------
 * Bias, its other consumers, soft-start
 * ----------------------------------------------------------------------
 XBIAS    vin 0 en_h enb_h ib_ea ib_gmz ib_pg ib_ss nv_bias
 XLOAD_EA  ib_ea  ib_ea  vin vin sky130_fd_pr__pfet_g5v0d10v5 W=5 L=2 nf=1 mult=2 m=2
 XLOAD_GMZ ib_gmz ib_gmz vin vin sky130_fd_pr__pfet_g5v0d10v5 W=5 L=2 nf=1 mult=1 m=1
 XLOAD_PG  ib_pg  ib_pg  vin vin sky130_fd_pr__pfet_g5v0d10v5 W=5 L=2 nf=1 mult=2 m=2
-XSS      vin 0 ib_ss rel_h relb_h fb vss nv_ss
+XSS      vin 0 ib_ss vref en_h rel_h relb_h fb vss gate nv_ss
 
 * ----------------------------------------------------------------------
 * Run and figures

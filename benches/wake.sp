@@ -3,8 +3,9 @@
 * ======================================================================
 .include benches/navela_cells.inc
 
-* Tighten charge tolerance and shunt every node, because the kit flops lose state at 0.2 us steps
-.option cshunt=2f chgtol=1e-16 reltol=1e-4
+* Tighten charge tolerance, shunt every node and integrate with gear, because the kit flops
+* lose state at 0.2 us steps and ring under the trapezoidal rule (see benches/seq.sp)
+.option cshunt=2f chgtol=1e-16 reltol=1e-4 method=gear
 
 * ----------------------------------------------------------------------
 * Supplies, reference, clock and enable
@@ -39,6 +40,17 @@ meas tran t_release when v(xldo.ss_rel)=$&logic_half rise=1
 meas tran t_vout98 when v(vout)=1.764 rise=1
 meas tran t_cmp when v(xldo.pg_cmp)=$&logic_half rise=1
 let wake = (t_pg-t_en)*1e6
+* Rising clock edges from the last pg_cmp rise to PG, ten when the flops count true
+let t_cmp_last = -1
+let t_edge = -1
+let t_edge_next = -1
+meas tran t_cmp_last  when v(xldo.pg_cmp)=$&logic_half rise=last to=$&t_pg
+meas tran t_edge      when v(clk)=$&logic_half rise=1 from=$&t_cmp_last
+meas tran t_edge_next when v(clk)=$&logic_half rise=2 from=$&t_cmp_last
+let pg_cycles = 0
+if (t_edge > t_cmp_last) & (t_edge_next > t_edge) & (t_pg > t_edge)
+  let pg_cycles = floor((t_pg - t_edge)/(t_edge_next - t_edge)) + 1
+end
 let error = 100*abs(v(vout)-1.8)/1.8
 meas tran wake_err max error from=$&t_pg to=1050u
 meas tran v_light avg v(vout) from=1000u to=1050u
@@ -59,6 +71,7 @@ echo "wake_us = $&wake"
 echo "release_us = $&release_us"
 echo "ramp_us = $&ramp_us"
 echo "cmp_us = $&cmp_us"
+echo "pg_cycles = $&pg_cycles"
 echo "wake_err_pct = $&wake_err"
 echo "reg_err_pct = $&reg_err"
 echo "inrush_ma = $&inrush_ma"

@@ -11,7 +11,7 @@ xls_bias  VIN GND VLOGIC BIAS_EN EN_H ENB_H                      nv_ls
 xls_ramp  VIN GND VLOGIC SS_REL SS_REL_H SS_RELB_H                nv_ls
 xbias     VIN GND EN_H ENB_H IB_EA IB_GMZ IB_PG IB_SS             nv_bias
 xref      VREF GND VREFH                                          nv_ref
-xss       VIN GND IB_SS SS_REL_H SS_RELB_H FB VSS                 nv_ss
+xss       VIN GND IB_SS VREF EN_H SS_REL_H SS_RELB_H FB VSS GATE  nv_ss
 xea       VIN GND VREFH VSS FB IB_EA EN_H SS_RELB_H GATE          nv_ea
 xgmz      VIN GND VOUT FB IB_GMZ EN_H ENB_H                       nv_gmz
 xdiv      VOUT GND PGTAP FB                                       nv_div
