@@ -4,159 +4,232 @@ K {}
 V {}
 S {}
 E {}
-T {nv_ea  Two-stage Miller error amplifier driving the pass gate} 0 -260 0 0 0.6 0.6 {}
-T {Typed out by tools/schematic.py from cells/src/nv_ea.spice. Edit the source, not this file.} 0 -200 0 0 0.3 0.3 {}
-C {iopin.sym} -200 0 0 0 {name=p0 lab=VIN}
-C {iopin.sym} -200 40 0 0 {name=p1 lab=GND}
-C {iopin.sym} -200 80 0 0 {name=p2 lab=VREFH}
-C {iopin.sym} -200 120 0 0 {name=p3 lab=VSS}
-C {iopin.sym} -200 160 0 0 {name=p4 lab=FB}
-C {iopin.sym} -200 200 0 0 {name=p5 lab=IB_EA}
-C {iopin.sym} -200 240 0 0 {name=p6 lab=EN_H}
-C {iopin.sym} -200 280 0 0 {name=p7 lab=SS_RELB_H}
-C {iopin.sym} -200 320 0 0 {name=p8 lab=GATE}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 0 0 0 {name=MB W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 220 30 0 0 {name=l9 sig_type=std_logic lab=IB_EA}
-C {lab_pin.sym} 180 0 0 1 {name=l10 sig_type=std_logic lab=IB_EA}
-C {lab_pin.sym} 220 -30 0 0 {name=l11 sig_type=std_logic lab=VIN}
-C {lab_pin.sym} 220 0 0 0 {name=l12 sig_type=std_logic lab=VIN}
-T {Bias mirror: diode for IB_EA, long for mirror accuracy} 240 40 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 0 0 0 {name=MT W=5 L=4 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 540 30 0 0 {name=l13 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 500 0 0 1 {name=l14 sig_type=std_logic lab=IB_EA}
-C {lab_pin.sym} 540 -30 0 0 {name=l15 sig_type=std_logic lab=VIN}
-C {lab_pin.sym} 540 0 0 0 {name=l16 sig_type=std_logic lab=VIN}
-T {Bias mirror: tail 6 uA, gm1 for a 0.5 pF Miller capacitor} 560 40 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 0 0 0 {name=MOFF W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 860 30 0 0 {name=l17 sig_type=std_logic lab=IB_EA}
-C {lab_pin.sym} 820 0 0 1 {name=l18 sig_type=std_logic lab=EN_H}
-C {lab_pin.sym} 860 -30 0 0 {name=l19 sig_type=std_logic lab=VIN}
-C {lab_pin.sym} 860 0 0 0 {name=l20 sig_type=std_logic lab=VIN}
-T {Bias mirror: tail off while disabled} 880 40 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1160 0 0 0 {name=M1A W=7 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1180 30 0 0 {name=l21 sig_type=std_logic lab=out1}
-C {lab_pin.sym} 1140 0 0 1 {name=l22 sig_type=std_logic lab=FB}
-C {lab_pin.sym} 1180 -30 0 0 {name=l23 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 1180 0 0 0 {name=l24 sig_type=std_logic lab=tail}
-T {Input pair: four 14 um2 units for 2 mV offset at 3 sigma} 1200 40 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1480 0 0 0 {name=M1B W=7 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1500 30 0 0 {name=l25 sig_type=std_logic lab=out1}
-C {lab_pin.sym} 1460 0 0 1 {name=l26 sig_type=std_logic lab=FB}
-C {lab_pin.sym} 1500 -30 0 0 {name=l27 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 1500 0 0 0 {name=l28 sig_type=std_logic lab=tail}
-T {Input pair:} 1520 40 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 0 0 0 {name=M1C W=7 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1820 30 0 0 {name=l29 sig_type=std_logic lab=out1}
-C {lab_pin.sym} 1780 0 0 1 {name=l30 sig_type=std_logic lab=FB}
-C {lab_pin.sym} 1820 -30 0 0 {name=l31 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 1820 0 0 0 {name=l32 sig_type=std_logic lab=tail}
-T {Input pair:} 1840 40 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 220 0 0 {name=M1D W=7 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 220 250 0 0 {name=l33 sig_type=std_logic lab=out1}
-C {lab_pin.sym} 180 220 0 1 {name=l34 sig_type=std_logic lab=FB}
-C {lab_pin.sym} 220 190 0 0 {name=l35 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 220 220 0 0 {name=l36 sig_type=std_logic lab=tail}
-T {Input pair:} 240 260 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 220 0 0 {name=M2A W=7 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 540 250 0 0 {name=l37 sig_type=std_logic lab=diode}
-C {lab_pin.sym} 500 220 0 1 {name=l38 sig_type=std_logic lab=VREFH}
-C {lab_pin.sym} 540 190 0 0 {name=l39 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 540 220 0 0 {name=l40 sig_type=std_logic lab=tail}
-T {Input pair: matched to the FB side} 560 260 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 220 0 0 {name=M2B W=7 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 860 250 0 0 {name=l41 sig_type=std_logic lab=diode}
-C {lab_pin.sym} 820 220 0 1 {name=l42 sig_type=std_logic lab=VREFH}
-C {lab_pin.sym} 860 190 0 0 {name=l43 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 860 220 0 0 {name=l44 sig_type=std_logic lab=tail}
-T {Input pair:} 880 260 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1160 220 0 0 {name=M2C W=7 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1180 250 0 0 {name=l45 sig_type=std_logic lab=diode}
-C {lab_pin.sym} 1140 220 0 1 {name=l46 sig_type=std_logic lab=VREFH}
-C {lab_pin.sym} 1180 190 0 0 {name=l47 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 1180 220 0 0 {name=l48 sig_type=std_logic lab=tail}
-T {Input pair:} 1200 260 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1480 220 0 0 {name=M2D W=7 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1500 250 0 0 {name=l49 sig_type=std_logic lab=diode}
-C {lab_pin.sym} 1460 220 0 1 {name=l50 sig_type=std_logic lab=VREFH}
-C {lab_pin.sym} 1500 190 0 0 {name=l51 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 1500 220 0 0 {name=l52 sig_type=std_logic lab=tail}
-T {Input pair:} 1520 260 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 220 0 0 {name=MSS W=7 L=2 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1820 250 0 0 {name=l53 sig_type=std_logic lab=diode}
-C {lab_pin.sym} 1780 220 0 1 {name=l54 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1820 190 0 0 {name=l55 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 1820 220 0 0 {name=l56 sig_type=std_logic lab=tail}
-T {Input pair: soft-start reference, lower gate wins} 1840 260 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 440 0 0 {name=M3A W=5 L=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 220 410 0 0 {name=l57 sig_type=std_logic lab=diode}
-C {lab_pin.sym} 180 440 0 1 {name=l58 sig_type=std_logic lab=diode}
-C {lab_pin.sym} 220 470 0 0 {name=l59 sig_type=std_logic lab=GND}
-C {lab_pin.sym} 220 440 0 0 {name=l60 sig_type=std_logic lab=GND}
-T {Mirror load and gain resistor: three units of two, current density of the second stage} 240 480 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 440 0 0 {name=M3B W=5 L=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 540 410 0 0 {name=l61 sig_type=std_logic lab=diode}
-C {lab_pin.sym} 500 440 0 1 {name=l62 sig_type=std_logic lab=diode}
-C {lab_pin.sym} 540 470 0 0 {name=l63 sig_type=std_logic lab=GND}
-C {lab_pin.sym} 540 440 0 0 {name=l64 sig_type=std_logic lab=GND}
-T {Mirror load and gain resistor:} 560 480 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 440 0 0 {name=M3C W=5 L=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 860 410 0 0 {name=l65 sig_type=std_logic lab=diode}
-C {lab_pin.sym} 820 440 0 1 {name=l66 sig_type=std_logic lab=diode}
-C {lab_pin.sym} 860 470 0 0 {name=l67 sig_type=std_logic lab=GND}
-C {lab_pin.sym} 860 440 0 0 {name=l68 sig_type=std_logic lab=GND}
-T {Mirror load and gain resistor:} 880 480 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1160 440 0 0 {name=M4A W=5 L=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1180 410 0 0 {name=l69 sig_type=std_logic lab=out1}
-C {lab_pin.sym} 1140 440 0 1 {name=l70 sig_type=std_logic lab=diode}
-C {lab_pin.sym} 1180 470 0 0 {name=l71 sig_type=std_logic lab=GND}
-C {lab_pin.sym} 1180 440 0 0 {name=l72 sig_type=std_logic lab=GND}
-T {Mirror load and gain resistor: matched to the diode} 1200 480 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1480 440 0 0 {name=M4B W=5 L=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1500 410 0 0 {name=l73 sig_type=std_logic lab=out1}
-C {lab_pin.sym} 1460 440 0 1 {name=l74 sig_type=std_logic lab=diode}
-C {lab_pin.sym} 1500 470 0 0 {name=l75 sig_type=std_logic lab=GND}
-C {lab_pin.sym} 1500 440 0 0 {name=l76 sig_type=std_logic lab=GND}
-T {Mirror load and gain resistor:} 1520 480 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 440 0 0 {name=M4C W=5 L=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1820 410 0 0 {name=l77 sig_type=std_logic lab=out1}
-C {lab_pin.sym} 1780 440 0 1 {name=l78 sig_type=std_logic lab=diode}
-C {lab_pin.sym} 1820 470 0 0 {name=l79 sig_type=std_logic lab=GND}
-C {lab_pin.sym} 1820 440 0 0 {name=l80 sig_type=std_logic lab=GND}
-T {Mirror load and gain resistor:} 1840 480 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 200 660 0 0 {name=RX L=363 mult=1 model=res_high_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 200 690 0 0 {name=l81 sig_type=std_logic lab=out1}
-C {lab_pin.sym} 200 630 0 1 {name=l82 sig_type=std_logic lab=diode}
-C {lab_pin.sym} 180 660 0 1 {name=l83 sig_type=std_logic lab=GND}
-T {Mirror load and gain resistor: 405 kohm, first-stage gain near 12 for PSRR, p1 kept above 25 kHz} 240 700 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 660 0 0 {name=MCL W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 540 630 0 0 {name=l84 sig_type=std_logic lab=out1}
-C {lab_pin.sym} 500 660 0 1 {name=l85 sig_type=std_logic lab=SS_RELB_H}
-C {lab_pin.sym} 540 690 0 0 {name=l86 sig_type=std_logic lab=GND}
-C {lab_pin.sym} 540 660 0 0 {name=l87 sig_type=std_logic lab=GND}
-T {Mirror load and gain resistor: holds GATE at VIN until release} 560 700 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 660 0 0 {name=M5 W=5 L=2 nf=1 mult=44 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 860 630 0 0 {name=l88 sig_type=std_logic lab=GATE}
-C {lab_pin.sym} 820 660 0 1 {name=l89 sig_type=std_logic lab=out1}
-C {lab_pin.sym} 860 690 0 0 {name=l90 sig_type=std_logic lab=GND}
-C {lab_pin.sym} 860 660 0 0 {name=l91 sig_type=std_logic lab=GND}
-T {Second stage: diode current density at 22 uA, mid-load, L 2 so GATE follows VIN} 880 700 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1160 660 0 0 {name=RL L=41.7 mult=1 model=res_high_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 1160 690 0 0 {name=l92 sig_type=std_logic lab=VIN}
-C {lab_pin.sym} 1160 630 0 1 {name=l93 sig_type=std_logic lab=GATE}
-C {lab_pin.sym} 1140 660 0 1 {name=l94 sig_type=std_logic lab=GND}
-T {Second stage: 47 kohm load, GATE follows VIN for PSRR} 1200 700 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1480 660 0 0 {name=MPU W=5 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1500 690 0 0 {name=l95 sig_type=std_logic lab=GATE}
-C {lab_pin.sym} 1460 660 0 1 {name=l96 sig_type=std_logic lab=EN_H}
-C {lab_pin.sym} 1500 630 0 0 {name=l97 sig_type=std_logic lab=VIN}
-C {lab_pin.sym} 1500 660 0 0 {name=l98 sig_type=std_logic lab=VIN}
-T {Second stage: pass off while disabled} 1520 700 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1800 660 0 0 {name=RZ L=18 mult=1 model=res_high_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 1800 690 0 0 {name=l99 sig_type=std_logic lab=GATE}
-C {lab_pin.sym} 1800 630 0 1 {name=l100 sig_type=std_logic lab=zero}
-C {lab_pin.sym} 1780 660 0 1 {name=l101 sig_type=std_logic lab=GND}
-T {Miller compensation: 20 kohm nulling resistor, zero into the left half plane} 1840 700 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 880 0 0 {name=CC W=16 L=16 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 200 850 0 1 {name=l102 sig_type=std_logic lab=zero}
-C {lab_pin.sym} 200 910 0 0 {name=l103 sig_type=std_logic lab=out1}
-T {Miller compensation: 0.54 pF, large against out1 so GATE pole splits cleanly} 240 920 0 0 0.18 0.18 {}
+T {* ======================================================================
+* nv_ea.sch  Two-stage Miller error amplifier driving the pass gate
+* ======================================================================} -1700 -1160 0 0 0.4 0.4 {}
+T {Bias mirror and enable} -1560 -1010 0 0 0.4 0.4 {}
+T {Input pair and soft-start reference} -1000 -870 0 0 0.4 0.4 {}
+T {Mirror load and gain resistor} -1000 -360 0 0 0.4 0.4 {}
+T {Release clamp} 760 -80 0 0 0.4 0.4 {}
+T {Miller compensation} 1020 -560 0 0 0.4 0.4 {}
+T {Second stage} 1060 -80 0 0 0.4 0.4 {}
+T {Load and pull-up} 1280 -1010 0 0 0.4 0.4 {}
+T {The lower of VREFH and VSS takes the reference
+side's current, so VSS sets the reference while it
+ramps and VREFH takes over once VSS is above.} -600 -880 0 0 0.25 0.25 {}
+T {Gate of the pass device, which has 150 fF
+of its own route in nv_pass} 1330 -580 0 0 0.25 0.25 {}
+N -1700 -900 1550 -900 {lab=VIN}
+N -1700 -100 1200 -100 {lab=GND}
+C {iopin.sym} -1700 -900 0 1 {name=p0 lab=VIN}
+C {iopin.sym} -1700 -100 0 1 {name=p1 lab=GND}
+C {iopin.sym} -1700 -580 0 1 {name=p2 lab=VREFH}
+C {iopin.sym} -1700 -550 0 1 {name=p3 lab=VSS}
+C {iopin.sym} -1700 -520 0 1 {name=p4 lab=FB}
+C {iopin.sym} -1700 -800 0 1 {name=p5 lab=IB_EA}
+C {iopin.sym} -1700 -870 0 1 {name=p6 lab=EN_H}
+C {iopin.sym} -1700 -220 0 1 {name=p7 lab=SS_RELB_H}
+C {iopin.sym} 1550 -600 0 0 {name=p8 lab=GATE}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -1500 -870 0 0 {name=MOFF W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {tail off while disabled} -1560 -970 0 0 0.2 0.2 {}
+N -1700 -870 -1520 -870 {lab=EN_H}
+N -1480 -870 -1450 -870 {lab=VIN}
+N -1450 -870 -1450 -900 {lab=VIN}
+N -1480 -840 -1480 -800 {lab=IB_EA}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -1300 -870 0 0 {name=MB W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {diode for IB_EA,
+long for mirror accuracy} -1300 -790 0 0 0.2 0.2 {}
+N -1280 -870 -1250 -870 {lab=VIN}
+N -1250 -870 -1250 -900 {lab=VIN}
+N -1320 -870 -1340 -870 {lab=IB_EA}
+N -1340 -870 -1340 -800 {lab=IB_EA}
+N -1280 -840 -1280 -800 {lab=IB_EA}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -1100 -870 0 0 {name=MT W=5 L=4 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {tail 6 uA, gm1 for a
+0.5 pF Miller capacitor} -1070 -970 0 0 0.2 0.2 {}
+N -1080 -870 -1050 -870 {lab=VIN}
+N -1050 -870 -1050 -900 {lab=VIN}
+N -1120 -870 -1140 -870 {lab=IB_EA}
+N -1140 -870 -1140 -800 {lab=IB_EA}
+N -1700 -800 -1140 -800 {lab=IB_EA}
+N -1080 -840 -1080 -740 {lab=tail}
+N -1080 -740 750 -740 {lab=tail}
+N -1700 -580 -440 -580 {lab=VREFH}
+N -1700 -550 -240 -550 {lab=VSS}
+N -1700 -520 660 -520 {lab=FB}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -1000 -650 0 0 {name=M2A W=7 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+N -980 -680 -980 -740 {lab=tail}
+N -980 -650 -950 -650 {lab=tail}
+N -950 -650 -950 -740 {lab=tail}
+N -1020 -650 -1040 -650 {lab=VREFH}
+N -1040 -650 -1040 -580 {lab=VREFH}
+N -980 -620 -980 -480 {lab=diode}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -800 -650 0 0 {name=M2B W=7 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+N -780 -680 -780 -740 {lab=tail}
+N -780 -650 -750 -650 {lab=tail}
+N -750 -650 -750 -740 {lab=tail}
+N -820 -650 -840 -650 {lab=VREFH}
+N -840 -650 -840 -580 {lab=VREFH}
+N -780 -620 -780 -480 {lab=diode}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -600 -650 0 0 {name=M2C W=7 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+N -580 -680 -580 -740 {lab=tail}
+N -580 -650 -550 -650 {lab=tail}
+N -550 -650 -550 -740 {lab=tail}
+N -620 -650 -640 -650 {lab=VREFH}
+N -640 -650 -640 -580 {lab=VREFH}
+N -580 -620 -580 -480 {lab=diode}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -400 -650 0 0 {name=M2D W=7 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+N -380 -680 -380 -740 {lab=tail}
+N -380 -650 -350 -650 {lab=tail}
+N -350 -650 -350 -740 {lab=tail}
+N -420 -650 -440 -650 {lab=VREFH}
+N -440 -650 -440 -580 {lab=VREFH}
+N -380 -620 -380 -480 {lab=diode}
+T {M2A to M2D matched to the FB side} -1000 -470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -200 -650 0 0 {name=MSS W=7 L=2 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+N -180 -680 -180 -740 {lab=tail}
+N -180 -650 -150 -650 {lab=tail}
+N -150 -650 -150 -740 {lab=tail}
+N -220 -650 -240 -650 {lab=VSS}
+N -240 -650 -240 -550 {lab=VSS}
+N -180 -620 -180 -480 {lab=diode}
+T {soft-start reference,
+lower gate wins} -170 -620 0 0 0.2 0.2 {}
+N -980 -480 -180 -480 {lab=diode}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 -650 0 0 {name=M1A W=7 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+N 120 -680 120 -740 {lab=tail}
+N 120 -650 150 -650 {lab=tail}
+N 150 -650 150 -740 {lab=tail}
+N 80 -650 60 -650 {lab=FB}
+N 60 -650 60 -520 {lab=FB}
+N 120 -620 120 -480 {lab=out1}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 -650 0 0 {name=M1B W=7 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+N 320 -680 320 -740 {lab=tail}
+N 320 -650 350 -650 {lab=tail}
+N 350 -650 350 -740 {lab=tail}
+N 280 -650 260 -650 {lab=FB}
+N 260 -650 260 -520 {lab=FB}
+N 320 -620 320 -480 {lab=out1}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 -650 0 0 {name=M1C W=7 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+N 520 -680 520 -740 {lab=tail}
+N 520 -650 550 -650 {lab=tail}
+N 550 -650 550 -740 {lab=tail}
+N 480 -650 460 -650 {lab=FB}
+N 460 -650 460 -520 {lab=FB}
+N 520 -620 520 -480 {lab=out1}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 -650 0 0 {name=M1D W=7 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+N 720 -680 720 -740 {lab=tail}
+N 720 -650 750 -650 {lab=tail}
+N 750 -650 750 -740 {lab=tail}
+N 680 -650 660 -650 {lab=FB}
+N 660 -650 660 -520 {lab=FB}
+N 720 -620 720 -480 {lab=out1}
+N 120 -480 720 -480 {lab=out1}
+T {M1A to M1D four 14 um2 units
+for 2 mV offset at 3 sigma} 160 -470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} -40 -400 0 0 {name=RX L=363 mult=1 model=res_high_po_0p35 spiceprefix=X}
+T {405 kohm, first-stage gain
+near 12 for PSRR, p1 kept
+above 25 kHz} -165 -330 0 0 0.2 0.2 {}
+C {lab_pin.sym} -60 -400 0 0 {name=l1 sig_type=std_logic lab=GND}
+N -180 -480 -180 -230 {lab=diode}
+N -180 -450 -40 -450 {lab=diode}
+N -40 -450 -40 -430 {lab=diode}
+N -40 -370 -40 -350 {lab=out1}
+N -40 -350 120 -350 {lab=out1}
+N 120 -480 120 -260 {lab=out1}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -900 -160 0 0 {name=M3A W=5 L=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+N -880 -190 -880 -230 {lab=diode}
+N -920 -160 -940 -160 {lab=diode}
+N -940 -160 -940 -230 {lab=diode}
+N -880 -130 -880 -100 {lab=GND}
+N -880 -160 -850 -160 {lab=GND}
+N -850 -160 -850 -100 {lab=GND}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -700 -160 0 0 {name=M3B W=5 L=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+N -680 -190 -680 -230 {lab=diode}
+N -720 -160 -740 -160 {lab=diode}
+N -740 -160 -740 -230 {lab=diode}
+N -680 -130 -680 -100 {lab=GND}
+N -680 -160 -650 -160 {lab=GND}
+N -650 -160 -650 -100 {lab=GND}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -500 -160 0 0 {name=M3C W=5 L=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+N -480 -190 -480 -230 {lab=diode}
+N -520 -160 -540 -160 {lab=diode}
+N -540 -160 -540 -230 {lab=diode}
+N -480 -130 -480 -100 {lab=GND}
+N -480 -160 -450 -160 {lab=GND}
+N -450 -160 -450 -100 {lab=GND}
+T {M3A to M3C three units of two,
+current density of the second stage} -960 -80 0 0 0.2 0.2 {}
+N -940 -230 460 -230 {lab=diode}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 -160 0 0 {name=M4A W=5 L=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+N 120 -190 120 -260 {lab=out1}
+N 80 -160 60 -160 {lab=diode}
+N 60 -160 60 -230 {lab=diode}
+N 120 -130 120 -100 {lab=GND}
+N 120 -160 150 -160 {lab=GND}
+N 150 -160 150 -100 {lab=GND}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 -160 0 0 {name=M4B W=5 L=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+N 320 -190 320 -260 {lab=out1}
+N 280 -160 260 -160 {lab=diode}
+N 260 -160 260 -230 {lab=diode}
+N 320 -130 320 -100 {lab=GND}
+N 320 -160 350 -160 {lab=GND}
+N 350 -160 350 -100 {lab=GND}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 -160 0 0 {name=M4C W=5 L=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+N 520 -190 520 -260 {lab=out1}
+N 480 -160 460 -160 {lab=diode}
+N 460 -160 460 -230 {lab=diode}
+N 520 -130 520 -100 {lab=GND}
+N 520 -160 550 -160 {lab=GND}
+N 550 -160 550 -100 {lab=GND}
+T {M4A to M4C matched to the diode} 160 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 -160 0 0 {name=MCL W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {holds GATE at VIN
+until release} 760 -40 0 0 0.2 0.2 {}
+N 820 -190 820 -260 {lab=out1}
+N 780 -160 760 -160 {lab=SS_RELB_H}
+C {lab_pin.sym} 760 -160 0 0 {name=l2 sig_type=std_logic lab=SS_RELB_H}
+N 820 -130 820 -100 {lab=GND}
+N 820 -160 850 -160 {lab=GND}
+N 850 -160 850 -100 {lab=GND}
+N 120 -260 1000 -260 {lab=out1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -320 0 0 {name=CC model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+T {0.54 pF, large against out1
+so GATE pole splits cleanly} 1120 -350 0 0 0.2 0.2 {}
+N 1000 -290 1000 -160 {lab=out1}
+N 1000 -390 1000 -350 {lab=zero}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1000 -420 2 0 {name=RZ L=18 mult=1 model=res_high_po_0p35 spiceprefix=X}
+T {20 kohm nulling resistor,
+zero into the left half plane} 1090 -440 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1020 -420 2 0 {name=l3 sig_type=std_logic lab=GND}
+N 1000 -450 1000 -480 {lab=GATE}
+N 1000 -480 1300 -480 {lab=GATE}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 -160 0 0 {name=M5 W=5 L=2 nf=1 mult=44 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {diode current density at 22 uA,
+mid-load, L 2 so GATE follows VIN} 1060 -40 0 0 0.2 0.2 {}
+N 1000 -160 1080 -160 {lab=out1}
+N 1120 -190 1120 -300 {lab=GATE}
+N 1120 -300 1300 -300 {lab=GATE}
+N 1120 -130 1120 -100 {lab=GND}
+N 1120 -160 1150 -160 {lab=GND}
+N 1150 -160 1150 -100 {lab=GND}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1300 -800 2 0 {name=RL L=41.7 mult=1 model=res_high_po_0p35 spiceprefix=X}
+T {47 kohm load,
+GATE follows VIN for PSRR} 1150 -750 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1320 -800 2 0 {name=l4 sig_type=std_logic lab=GND}
+N 1300 -830 1300 -900 {lab=VIN}
+N 1300 -770 1300 -300 {lab=GATE}
+N 1300 -600 1550 -600 {lab=GATE}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1450 -870 0 0 {name=MPU W=5 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {pass off while disabled} 1490 -820 0 0 0.2 0.2 {}
+N 1470 -870 1500 -870 {lab=VIN}
+N 1500 -870 1500 -900 {lab=VIN}
+N 1430 -870 1400 -870 {lab=EN_H}
+C {lab_pin.sym} 1400 -870 0 0 {name=l5 sig_type=std_logic lab=EN_H}
+N 1470 -840 1470 -700 {lab=GATE}
+N 1470 -700 1300 -700 {lab=GATE}
+C {lab_wire.sym} -700 -740 0 0 {name=l6 sig_type=std_logic lab=tail}
+C {lab_wire.sym} -300 -480 0 0 {name=l7 sig_type=std_logic lab=diode}
+C {lab_wire.sym} 920 -260 0 0 {name=l8 sig_type=std_logic lab=out1}
+C {lab_wire.sym} 1000 -370 0 1 {name=l9 sig_type=std_logic lab=zero}

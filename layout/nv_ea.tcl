@@ -1,0 +1,383 @@
+# ======================================================================
+# nv_ea.tcl  Layout of the two-stage Miller error amplifier
+# ======================================================================
+# Microns throughout. Horizontal wires on met2, vertical trunks on met3,
+# met1 inside the device rows.
+
+load nv_ea -force
+snap internal
+
+# ----------------------------------------------------------------------
+# Drawing helpers
+# ----------------------------------------------------------------------
+proc um {value} {
+    return [expr {round($value * 200.0)}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+# Square pad of a layer around a point
+proc pad {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc via1 {x y} {
+    pad m1 $x $y 0.2
+    pad m2 $x $y 0.225
+    pad via1 $x $y 0.13
+}
+
+proc via2 {x y} {
+    pad m2 $x $y 0.225
+    pad m3 $x $y 0.225
+    pad via2 $x $y 0.14
+}
+
+proc via3 {x y} {
+    pad m3 $x $y 0.35
+    pad m4 $x $y 0.35
+    pad via3 $x $y 0.2
+}
+
+# Wires of width 0.4 between two points on one axis
+proc hwire {layer x1 x2 y} {
+    rect $layer [expr {min($x1, $x2) - 0.2}] [expr {$y - 0.2}] [expr {max($x1, $x2) + 0.2}] [expr {$y + 0.2}]
+}
+
+proc vwire {layer x y1 y2} {
+    rect $layer [expr {$x - 0.2}] [expr {min($y1, $y2) - 0.2}] [expr {$x + 0.2}] [expr {max($y1, $y2) + 0.2}]
+}
+
+# Generate a kit device and centre it on (x, y)
+proc place {name device params x y} {
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__$device $name {*}$params
+    select cell $name
+    set bounds [box values]
+    set width  [expr {[lindex $bounds 2] - [lindex $bounds 0]}]
+    set height [expr {[lindex $bounds 3] - [lindex $bounds 1]}]
+    move to [expr {[um $x] - $width / 2}] [expr {[um $y] - $height / 2}]
+    select clear
+}
+
+proc pin {name layer x y index} {
+    box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
+    label $name c $layer
+    port make $index
+}
+
+# ----------------------------------------------------------------------
+# Floorplan
+# ----------------------------------------------------------------------
+# Rows from the bottom: second stage, NMOS mirror, input row, bias row
+set x_left      -7.5         ;# port edge
+set x_ground    -6.5         ;# GND trunk
+set y_stage_a    0.0         ;# second stage, lower half
+set y_stage_b    6.93        ;# upper half, guard rings shared
+set y_mirror    17.0
+set y_input     29.5
+set y_bias      44.5
+set x_centre    23.595       ;# centre of the matched rows
+
+set x_diode     51.0         ;# right trunks
+set x_out1      52.2
+set x_gate      53.4
+set x_rx        58.5         ;# passives, right of the trunks
+set x_rl        64.3
+set x_rz        67.2
+set x_cc        79.08
+
+# Generator geometry, offsets from a device centre
+set input_strip  1.145       ;# W 7 L 2 pfet: source and drain strips
+set input_ring   1.815       ;# its guard-ring contact
+set bias_strip   2.145       ;# W 5 L 4 pfet
+set pullup_strip 0.395       ;# W 5 L 0.5 pfet
+set finger       2.29        ;# W 5 L 2 nfet finger pitch
+set mirror_ring  18.985      ;# 16-finger nfet guard-ring contact
+set stage_ring   25.855      ;# 22-finger nfet guard-ring contact
+
+# Input row tracks and gate buses
+set y_tail_b    [expr {$y_input + 2.2}]
+set y_diode_b   $y_input
+set y_out1_b    [expr {$y_input - 2.2}]
+set y_gate_b    [expr {$y_input + 3.9}]
+set bus(FB)     36.2
+set bus(VREFH)  37.4
+set bus(VSS)    38.6
+
+# Mirror row tracks and gate bar
+set y_gnd_c     [expr {$y_mirror - 1.5}]
+set y_out1_c    [expr {$y_mirror + 1.0}]
+set y_bar_c     [expr {$y_mirror + 2.775}]
+
+# Bias row tracks
+set y_vin       [expr {$y_bias - 1.2}]
+set y_tail_a    [expr {$y_bias + 1.2}]
+set y_bar_a     [expr {$y_bias + 2.82}]
+set y_enable    [expr {$y_bias + 4.8}]
+
+# ----------------------------------------------------------------------
+# Input row: FB, VREFH and soft-start units in common centroid
+# ----------------------------------------------------------------------
+# A = XM1 (FB), B = XM2 (VREFH), S = XMSS (VSS), D = dummy
+set input_pattern {D A B S A B S S B A S B A D}
+set input_pitch   3.63       ;# guard rings overlap by one tap width
+set input_params  {w 7 l 2 nf 1 guard 1}
+set name(A) {XM1A XM1B XM1C XM1D}
+set name(B) {XM2A XM2B XM2C XM2D}
+set name(S) {XMSS_0 XMSS_1 XMSS_2 XMSS_3}
+array set used {A 0 B 0 S 0 D 0}
+
+for {set i 0} {$i < 14} {incr i} {
+    set kind [lindex $input_pattern $i]
+    set x    [expr {$i * $input_pitch}]
+    set source [expr {$x - $input_strip}]
+    set drain  [expr {$x + $input_strip}]
+    if {$kind eq "D"} {
+        # Dummy: gate, source and drain shorted on met1, ring tied at the row end
+        set ring [expr {$i == 0 ? "viagl 100" : "viagr 100"}]
+        place XDUMMY_P$i pfet_g5v0d10v5 "$input_params $ring" $x $y_input
+        rect m1 [expr {$x - 1.26}] [expr {$y_input + 3.4}] [expr {$x + 1.26}] [expr {$y_input + 3.935}]
+        via1 $source $y_tail_b
+        via1 $drain  $y_tail_b
+        set ring_x [expr {$i == 0 ? $x - $input_ring : $x + $input_ring}]
+        via1 $ring_x $y_tail_b
+        continue
+    }
+    place [lindex $name($kind) $used($kind)] pfet_g5v0d10v5 $input_params $x $y_input
+    incr used($kind)
+    via1 $source $y_tail_b
+    via1 $drain  [expr {$kind eq "A" ? $y_out1_b : $y_diode_b}]
+    # Gate up to its bus
+    set gate [dict get {A FB B VREFH S VSS} $kind]
+    via1 $x $y_gate_b
+    via2 $x $y_gate_b
+    vwire m3 $x $y_gate_b $bus($gate)
+    via2 $x $bus($gate)
+    set bus_end($gate) $x
+}
+
+set x_last [expr {13 * $input_pitch}]
+hwire m2 -$input_ring [expr {$x_last + $input_ring}] $y_tail_b
+hwire m2 [expr {2 * $input_pitch + $input_strip}] $x_diode $y_diode_b
+hwire m2 [expr {1 * $input_pitch + $input_strip}] $x_out1 $y_out1_b
+foreach gate {FB VREFH VSS} {
+    hwire m2 $x_left $bus_end($gate) $bus($gate)
+}
+
+# ----------------------------------------------------------------------
+# NMOS mirror: one 16-finger device, two dummy fingers at each end
+# ----------------------------------------------------------------------
+# Separate units leave their HV N-tip implants 0.68 um apart, under the
+# 0.7 um rule, so the mirror is one generator device. Each drain strip
+# serves two fingers: a = XM3 diode unit, b = XM4 output unit.
+set drain_pattern {a b b a a b}
+place XMIRROR nfet_g5v0d10v5 {w 5 l 2 nf 16 guard 1 viagl 100 viagr 100} $x_centre $y_mirror
+
+for {set k 0} {$k <= 16} {incr k} {
+    set x [expr {$x_centre + ($k - 8) * $finger}]
+    if {$k % 2 == 1 && $k >= 3 && $k <= 13} {
+        if {[lindex $drain_pattern [expr {($k - 3) / 2}]] eq "a"} {
+            # Diode: drain joins the gate bar
+            rect m1 [expr {$x - 0.115}] [expr {$y_mirror + 2.4}] [expr {$x + 0.115}] [expr {$y_mirror + 2.7}]
+        } else {
+            via1 $x $y_out1_c
+        }
+    } else {
+        via1 $x $y_gnd_c
+    }
+}
+# Dummy fingers: gates and strips tied to GND over the top contacts
+foreach side {-1 1} {
+    set outer  [expr {$x_centre + $side * 8 * $finger}]
+    set middle [expr {$x_centre + $side * 7 * $finger}]
+    set inner  [expr {$x_centre + $side * (6 * $finger + 0.165)}]
+    set outer_edge [expr {$outer + $side * 0.115}]
+    rect m1 [expr {min($outer_edge, $inner)}] [expr {$y_mirror + 2.66}] [expr {max($outer_edge, $inner)}] [expr {$y_mirror + 2.89}]
+    foreach x [list $outer $middle] {
+        rect m1 [expr {$x - 0.115}] [expr {$y_mirror + 2.4}] [expr {$x + 0.115}] [expr {$y_mirror + 2.7}]
+    }
+    via1 [expr {$x_centre + $side * $mirror_ring}] $y_gnd_c
+}
+# Gate bar over the twelve active fingers, diode out on met2
+set x_bar_via [expr {$x_centre + 5 * $finger + $finger / 2}]
+rect m1 [expr {$x_centre - 6 * $finger + 0.165}] [expr {$y_mirror + 2.66}] [expr {$x_centre + 6 * $finger - 0.165}] [expr {$y_mirror + 2.89}]
+via1 $x_bar_via $y_bar_c
+hwire m2 $x_bar_via $x_diode $y_bar_c
+hwire m2 $x_ground [expr {$x_centre + $mirror_ring}] $y_gnd_c
+
+# ----------------------------------------------------------------------
+# Release clamp XMCL, left of the mirror
+# ----------------------------------------------------------------------
+set x_clamp -3.5
+place XMCL nfet_g5v0d10v5 {w 1 l 0.5 nf 1 guard 1 viagl 100} $x_clamp $y_mirror
+# Source over the ring to GND, drain right to out1
+rect m1 [expr {$x_clamp - 1.8}] [expr {$y_mirror - 0.5}] [expr {$x_clamp - 0.28}] [expr {$y_mirror + 0.5}]
+rect m1 [expr {$x_clamp - 1.8}] [expr {$y_gnd_c - 0.2}] [expr {$x_clamp - 1.4}] [expr {$y_mirror + 0.5}]
+via1 [expr {$x_clamp - 1.6}] $y_gnd_c
+rect m1 [expr {$x_clamp + 0.28}] [expr {$y_mirror - 0.5}] [expr {$x_clamp + 1.8}] [expr {$y_mirror + 0.5}]
+rect m1 [expr {$x_clamp + 1.4}] [expr {$y_mirror - 0.5}] [expr {$x_clamp + 1.8}] [expr {$y_out1_c + 0.2}]
+via1 [expr {$x_clamp + 1.6}] $y_out1_c
+hwire m2 [expr {$x_clamp + 1.6}] $x_out1 $y_out1_c
+set y_release [expr {$y_mirror + 0.95}]
+via1 $x_clamp $y_release
+hwire m2 $x_left $x_clamp $y_release
+
+# ----------------------------------------------------------------------
+# Second stage XM5: 44 fingers in two stacked halves
+# ----------------------------------------------------------------------
+set stage_params {w 5 l 2 nf 22 guard 1 viagl 100}
+place XM5_0 nfet_g5v0d10v5 $stage_params $x_centre $y_stage_a
+place XM5_1 nfet_g5v0d10v5 $stage_params $x_centre $y_stage_b
+foreach {y_half y_ground y_drain} [list $y_stage_a [expr {$y_stage_a + 1.2}] [expr {$y_stage_a - 1.2}] \
+                                        $y_stage_b [expr {$y_stage_b + 1.2}] [expr {$y_stage_b - 1.2}]] {
+    for {set k 0} {$k <= 22} {incr k} {
+        set x [expr {$x_centre + ($k - 11) * $finger}]
+        via1 $x [expr {$k % 2 == 0 ? $y_ground : $y_drain}]
+    }
+    via1 [expr {$x_centre - $stage_ring}] $y_ground
+    hwire m2 $x_ground [expr {$x_centre + 11 * $finger}] $y_ground
+    hwire m2 [expr {$x_centre - 10 * $finger}] $x_gate $y_drain
+}
+# Join the two ring contacts, whose ends stop 0.05 um apart
+rect m1 [expr {$x_centre - $stage_ring - 0.12}] [expr {$y_stage_a + 3.0}] [expr {$x_centre - $stage_ring + 0.11}] [expr {$y_stage_b - 3.0}]
+# Gate band: top contacts of the lower half, bottom contacts of the upper
+set y_band [expr {($y_stage_a + 2.66 + $y_stage_b - 2.66) / 2}]
+rect m1 [expr {$x_centre - 25.065}] [expr {$y_stage_a + 2.66}] [expr {$x_out1 + 0.2}] [expr {$y_stage_b - 2.66}]
+via1 $x_out1 $y_band
+via2 $x_out1 $y_band
+
+# ----------------------------------------------------------------------
+# Bias row: tail mirror, enable switches, GATE pull-up
+# ----------------------------------------------------------------------
+# Order MT MB MT MT, then XMPU sharing the ring
+set bias_pitch 5.63
+set x_bias0    6.0
+set bias_units {XMT_0 XMB XMT_1 XMT_2}
+for {set n 0} {$n < 4} {incr n} {
+    set x [expr {$x_bias0 + $n * $bias_pitch}]
+    set unit [lindex $bias_units $n]
+    set params {w 5 l 4 nf 1 guard 1}
+    if {$n == 0} { lappend params viagb 100 }
+    place $unit pfet_g5v0d10v5 $params $x $y_bias
+    via1 [expr {$x - $bias_strip}] $y_vin
+    if {$unit eq "XMB"} {
+        # Diode: drain joins the IB_EA bar
+        rect m1 [expr {$x + 2.03}] [expr {$y_bias + 2.4}] [expr {$x + 2.26}] [expr {$y_bar_a}]
+    } else {
+        via1 [expr {$x + $bias_strip}] $y_tail_a
+    }
+}
+set x_bias_last [expr {$x_bias0 + 3 * $bias_pitch}]
+# Ring to VIN
+via1 $x_bias0 [expr {$y_bias - 3.51}]
+vwire m2 $x_bias0 [expr {$y_bias - 3.51}] $y_vin
+
+set x_pullup [expr {$x_bias_last + 3.88}]
+place XMPU pfet_g5v0d10v5 {w 5 l 0.5 nf 1 guard 1} $x_pullup $y_bias
+via1 [expr {$x_pullup - $pullup_strip}] $y_vin
+via1 [expr {$x_pullup + $pullup_strip}] $y_tail_a
+via1 $x_pullup [expr {$y_bias + 2.9}]
+vwire m2 $x_pullup [expr {$y_bias + 2.9}] $y_enable
+hwire m2 [expr {$x_pullup + $pullup_strip}] $x_gate $y_tail_a
+
+set x_off -3.0
+place XMOFF pfet_g5v0d10v5 {w 1 l 0.5 nf 1 guard 1 viagl 100} $x_off $y_bias
+# Source over the ring to VIN, drain up to the IB_EA bar
+rect m1 [expr {$x_off - 1.9}] [expr {$y_bias - 0.5}] [expr {$x_off - 0.28}] [expr {$y_bias + 0.5}]
+rect m1 [expr {$x_off - 1.9}] [expr {$y_vin - 0.2}] [expr {$x_off - 1.5}] [expr {$y_bias + 0.5}]
+via1 [expr {$x_off - 1.7}] $y_vin
+rect m1 [expr {$x_off + 0.28}] [expr {$y_bias - 0.5}] [expr {$x_off + 1.9}] [expr {$y_bias + 0.5}]
+rect m1 [expr {$x_off + 1.5}] [expr {$y_bias - 0.5}] [expr {$x_off + 1.9}] [expr {$y_bar_a + 0.115}]
+via1 $x_off [expr {$y_bias + 0.95}]
+vwire m2 $x_off [expr {$y_bias + 0.95}] $y_enable
+
+# IB_EA bar over the gate contacts, tracks and the tail trunk
+rect m1 $x_left [expr {$y_bias + 2.705}] [expr {$x_bias_last + 1.98}] [expr {$y_bias + 2.935}]
+hwire m2 $x_left $x_rl $y_vin
+hwire m2 0.5 [expr {$x_bias_last + $bias_strip}] $y_tail_a
+hwire m2 $x_left $x_pullup $y_enable
+via2 0.5 $y_tail_a
+via2 0.5 $y_tail_b
+vwire m3 0.5 $y_tail_b $y_tail_a
+
+# ----------------------------------------------------------------------
+# Trunks
+# ----------------------------------------------------------------------
+set y_rx_low  46.5
+set y_rx_high 47.5
+set y_cc      12.0
+foreach y [list [expr {$y_stage_a + 1.2}] [expr {$y_stage_b + 1.2}] $y_gnd_c] {
+    via2 $x_ground $y
+}
+vwire m3 $x_ground [expr {$y_stage_a + 1.2}] $y_gnd_c
+foreach y [list $y_bar_c $y_diode_b $y_rx_low] { via2 $x_diode $y }
+vwire m3 $x_diode $y_bar_c $y_rx_low
+foreach y [list $y_out1_c $y_out1_b $y_rx_high $y_cc] { via2 $x_out1 $y }
+vwire m3 $x_out1 $y_band $y_rx_high
+foreach y [list [expr {$y_stage_a - 1.2}] [expr {$y_stage_b - 1.2}] $y_tail_a] { via2 $x_gate $y }
+vwire m3 $x_gate [expr {$y_stage_a - 1.2}] $y_tail_a
+
+# ----------------------------------------------------------------------
+# Gain resistor XRX: eight strips in series
+# ----------------------------------------------------------------------
+set y_rx 23.0
+place XRX res_high_po_0p35 {l 45.375 nx 8} $x_rx $y_rx
+for {set s 0} {$s < 7} {incr s} {
+    set x1 [expr {$x_rx - 2.905 + $s * 0.83 - 0.125}]
+    set x2 [expr {$x1 + 0.83 + 0.25}]
+    if {$s % 2 == 0} {
+        rect m1 $x1 [expr {$y_rx - 24.3}] $x2 [expr {$y_rx - 23.9}]
+    } else {
+        rect m1 $x1 [expr {$y_rx + 22.7}] $x2 [expr {$y_rx + 23.1}]
+    }
+}
+via1 [expr {$x_rx - 2.905}] $y_rx_low
+hwire m2 $x_diode [expr {$x_rx - 2.905}] $y_rx_low
+via1 [expr {$x_rx + 2.905}] $y_rx_high
+hwire m2 $x_out1 [expr {$x_rx + 2.905}] $y_rx_high
+
+# ----------------------------------------------------------------------
+# Load XRL and nulling resistor XRZ
+# ----------------------------------------------------------------------
+place XRL res_high_po_0p35 {l 41.7} $x_rl 21.5
+place XRZ res_high_po_0p35 {l 18} $x_rz 8.8
+via1 $x_rl $y_vin
+via1 $x_rl [expr {$y_stage_a - 1.2}]
+via1 $x_rz [expr {$y_stage_a - 1.2}]
+hwire m2 $x_gate $x_rz [expr {$y_stage_a - 1.2}]
+
+# ----------------------------------------------------------------------
+# Miller capacitor XCC: top plate zero, bottom plate out1
+# ----------------------------------------------------------------------
+set y_cc_centre 16.0
+place XCC cap_mim_m3_1 {w 16 l 16} $x_cc $y_cc_centre
+set y_zero 18.8
+set x_zero [expr {$x_rz + 1.0}]
+via1 $x_rz $y_zero
+via2 $x_rz $y_zero
+hwire m3 $x_rz $x_zero $y_zero
+via3 $x_zero $y_zero
+rect m4 $x_zero [expr {$y_zero - 0.3}] [expr {$x_cc - 8.0}] [expr {$y_zero + 0.3}]
+hwire m2 $x_out1 [expr {$x_cc + 7.8}] $y_cc
+via2 [expr {$x_cc + 7.8}] $y_cc
+
+# ----------------------------------------------------------------------
+# Ports
+# ----------------------------------------------------------------------
+pin VIN       m2 [expr {$x_left + 0.2}] $y_vin        1
+pin GND       m3 $x_ground 8.0                        2
+pin VREFH     m2 [expr {$x_left + 0.2}] $bus(VREFH)   3
+pin VSS       m2 [expr {$x_left + 0.2}] $bus(VSS)     4
+pin FB        m2 [expr {$x_left + 0.2}] $bus(FB)      5
+pin IB_EA     m1 [expr {$x_left + 0.2}] $y_bar_a      6
+pin EN_H      m2 [expr {$x_left + 0.2}] $y_enable     7
+pin SS_RELB_H m2 [expr {$x_left + 0.2}] $y_release    8
+pin GATE      m3 $x_gate 20.0                         9
+
+select top cell
+gds write nv_ea.gds
+quit -noprompt
