@@ -160,6 +160,75 @@ senses the NMOS bias with a 0.125 uA trickle and pulls the cascode gates down wh
 The bias node then settles 15 us after the bias enable, and the virtual ground holds at 0.68 V
 through the ramp.
 
+1.18 Bias current following VIN
+-------------------------------
+
+The bias cell's outputs rose with VIN by 3.4 %/V at tt, 4.0 %/V at ss_cold and 2.9 %/V at ff_hot,
+measured from 2.4 to 3.6 V. Runs that held one drain at a time with a kit cascode split the
+3.4 %/V at tt into 1.27 %/V from the third-leg PMOS XMP5, 0.73 %/V from the core PMOS XMP3,
+0.73 %/V from the output NMOS and 0.62 %/V from the DIBL of XMN2. With all four held the outputs
+moved 0.05 %/V. Every device whose drain followed VIN is now cascoded, and so are the diode-side
+devices, to keep the mirrors matched. The PMOS cascode gates take their bias from a 190 kohm
+res_high_po in the diode leg. XMN2's cascode sits on the output sink's gate, and the output
+cascodes share a 0.5 uA diode leg fed from the PMOS gates, so no cascode bias can rest while the
+core runs. The core PMOS went from W = 3 to W = 6 to keep every device at least 0.15 V beyond
+saturation at 2.4 V. The bias_line row reads 0.054, 0.066 and 0.049 %/V at tt, ss_cold and
+ff_hot. PSRR at 2.4 V and 1 kHz rose from 48.2, 48.1 and 47.5 dB to 51.3, 51.9 and 49.9 dB, and at
+100 kHz to 30.9, 28.6 and 33.2 dB. Start-up takes 2.8 us at ss_cold, and 3.6 us in the worst of
+ten mismatch samples.
+
+1.19 Wake inrush
+----------------
+
+The wake run drew a peak input current of 33 mA at tt and 58 mA at ff_hot into 2.2 uF and 1 mA.
+A run of the core alone, with bias_en and ss_rel driven through 1 kohm, gave the same peaks and
+showed their two parts. First, GATE held at VIN until release has to travel about 1.3 V before
+the pass conducts, and the amplifier integrates a growing error against the rising VSS all that
+time. The output then catches up by three times that error, 27 mV at tt, which took 14 mA above
+the ramp current at tt and 26 mA at ff_hot. Second, the ramp itself was too fast at ff_hot, 37 mA
+with no peak at all, while the slow corner could not be slowed further: the ramp current came from
+the beta multiplier, whose PTAT rise and resistor spread, with the MIM spread, made the ramp time
+spread by 2.9 to 1 between ss_cold and ff_hot.
+
+Four changes were tried in turn on that core run. A fifth unit on the amplifier's soft-start
+device, which holds the pass off until VSS leads FB by 8 mV, gave 27.5 and 50 mA. Holding the
+first stage at a replica bias instead of at GND before release gave 28 and 50 mA and let the pass
+conduct before release at ff_hot. A ramp that passes a PMOS whose gate is GATE, so that VSS moves
+only once the pass conducts, brought the ff_hot peak to 21.7 mA with a six-unit ramp stack, but
+ss_cold then needed 830 us from release to 98% of the output.
+
+The soft-start cell now takes its current from VREF across a 1 Mohm res_high_po, through an NMOS
+pair and a PMOS output device with a 0.54 pF Miller capacitor, and divides it by 40. The ramp time
+then follows R C alone, and the spread between ss_cold and ff_hot fell to 1.5 to 1 in the soft-start
+bench. The ramp still passes the GATE-driven PMOS, with a tenth of the current led past it so
+that an amplifier offset in the off direction cannot hold the ramp. The whole wake now peaks at
+14.9 mA at tt, 13.7 mA at ss_cold and 19.9 mA at ff_hot (row wake_inrush, at most 25 mA), and
+power-good comes 583, 693 and 493 us after enable. The soft-start cell draws 1.5 uA more, and the
+ground current at tt is 55.8 uA.
+
+1.20 Dropout run without a 1% point
+-----------------------------------
+
+At ff, 2.4 V and -20 C the dropout run printed no figure. Its input ramp stopped at 1.85 V, and
+the pass device at that corner loses 1% of the output only near 1.84 V (dropout 74 mV). The ramp
+now runs down to 1.7 V at the same 0.25 V/ms. A run that still finds no 1% point prints a plain
+line saying so and gives no figure, and signoff reports the row as not measured.
+
+1.21 Sequencer miscount under the trapezoidal rule
+--------------------------------------------------
+
+At ff, 2.4 V, a 1.62 V logic rail and -20 C the wake run raised PG 30 clock cycles after pg_cmp
+instead of 10, and the sequencer bench showed the BIAS state lasting 10 cycles instead of 5 and a
+single low pg_cmp sample dropping PG. Sampled waveforms showed the count_2 flop falling from 1.62 V
+to 0.1 V in one 0.63 ns step while its buffered clock was still at 0 V and its reset high. No clock
+or reset moved it, so the solver had flipped the latch. The kit cells carry no junction areas,
+and under the trapezoidal rule their nearly bare inner nodes ring. The fault stayed with a 10 ns
+maximum step and without signoff's compatibility mode, and it went away with gear integration, a
+reltol of 1e-5, a truncation tolerance of 1 or a 10 fF node shunt. Every deck with the transistor
+sequencer now integrates with gear, which costs about 10% in run time. The sequencer bench prints
+the count of rising clock edges from pg_cmp to PG, and rows hold it at ten at the three corners
+and at 2.4 V, 1.62 V and -20 C. The runs at ff, 2.4 V and 1.62 V gave ten at both -20 and 85 C.
+
 2. Run Times
 ============
 
