@@ -9,13 +9,15 @@ XSCHEMRC    := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 PYTHON      ?= python3
 BUILD       := build
 
-LEAF_CELLS  := nv_bias nv_ref nv_ss nv_ea nv_gmz nv_pass nv_div nv_pg nv_ls
-SOURCES     := $(LEAF_CELLS:%=cells/src/%.spice)
-SCHEMATICS  := $(LEAF_CELLS:%=cells/%.sch)
+# The drawn cells nv_ea and nv_gmz have hand-drawn schematics; the others are typed out of their
+# SPICE sources in cells/src
+TYPED_CELLS := nv_bias nv_ref nv_ss nv_pass nv_div nv_pg nv_ls
+LEAF_CELLS  := $(TYPED_CELLS) nv_ea nv_gmz
+SCHEMATICS  := $(TYPED_CELLS:%=cells/%.sch)
 NETLISTS    := $(LEAF_CELLS:%=$(BUILD)/cells/%.spice)
 
-SIGNOFF_CONFIGS := $(wildcard signoff/navela*.toml)
-KIT_CELLS   := $(BUILD)/kit/sky130_fd_sc_hd.spice
+SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
+KIT_CELLS       := $(BUILD)/kit/sky130_fd_sc_hd.spice
 
 .PHONY: all cells schematics seq kit layout sim plots crossings test clean
 .PRECIOUS: cells/%.sch cells/%.sym
@@ -57,7 +59,7 @@ $(KIT_CELLS):
 sim: all
 	signoff sim signoff/navela.toml wake --corner tt
 
-# Datasheet plots from the loop gain and Gm(s) benches at tt
+# Datasheet plots from the loop gain and Gm(s) benches at tt, and the drawn cells
 SIM_RUNS := $(BUILD)/signoff/navela.sim
 
 plots: all
@@ -65,6 +67,7 @@ plots: all
 	signoff sim signoff/navela.toml gmz --corner tt
 	$(PYTHON) tools/plots.py loop $(SIM_RUNS).loopgain/spec/loopgain/tt/loopgain.dat doc/loop_gain.png
 	$(PYTHON) tools/plots.py gmz $(SIM_RUNS).gmz/spec/gmz/tt/gmz_response.dat doc/gmz_response.png
+	$(foreach cell,$(DRAWN_CELLS),$(PYTHON) tools/layout_plot.py $(LAYOUT_BUILD)/$(cell).gds doc/$(cell)_layout.png --width 900;)
 
 # ----------------------------------------------------------------------
 # Range crossings, outside CI
@@ -79,13 +82,20 @@ crossings: all
 	    --samples 0 -j $(shell nproc) --out $(BUILD)/crossings | tee $(BUILD)/crossings.log
 	@echo "table: $(BUILD)/crossings/spec/table.md"
 
+# Every configuration runs side by side into its own log, and the verdicts print in order
+SIGNOFF_RUNS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
+
 test: all
 	$(PYTHON) -m pytest -q tests
-	@passed=0; failed=0; \
-	for config in $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS)); do \
+	@for config in $(SIGNOFF_RUNS); do \
+	    signoff run $$config > $(BUILD)/signoff.$$(basename $$config .toml).log 2>&1 & \
+	done; wait; \
+	passed=0; failed=0; \
+	for config in $(SIGNOFF_RUNS); do \
+	    log=$(BUILD)/signoff.$$(basename $$config .toml).log; \
 	    echo "== signoff run $$config"; \
-	    signoff run $$config | tee $(BUILD)/signoff.log; \
-	    verdict=$$(tail -n 1 $(BUILD)/signoff.log); \
+	    cat $$log; \
+	    verdict=$$(tail -n 1 $$log); \
 	    case "$$verdict" in \
 	        "SIGNOFF PASS"*|"SIGNOFF OPEN"*) passed=$$((passed + 1)) ;; \
 	        *) failed=$$((failed + 1)) ;; \

@@ -229,6 +229,18 @@ sequencer now integrates with gear, which costs about 10% in run time. The seque
 the count of rising clock edges from pg_cmp to PG, and rows hold it at ten at the three corners
 and at 2.4 V, 1.62 V and -20 C. The runs at ff, 2.4 V and 1.62 V gave ten at both -20 and 85 C.
 
+1.22 Release before the Gm(s) cell settles
+------------------------------------------
+
+With the extracted Gm(s) cell the wake at ss_cold drew 142 mA. A run of the core alone showed FB
+rising to 70 mV with VOUT still at 0 V while the Gm(s) cell started, and falling from 36 to
+0.3 mV in the microsecond after release, so VSS, which had tracked FB, stood 8 mV above it and
+the amplifier drove the pass hard on. Runs with no release showed FB moving by 74 to 117 mV
+after bias_en and settling within 2 mV only 45 to 78 us later, on the schematic and the extracted
+cell alike, while the sequencer released the ramp 50 us after bias_en. The sequencer now holds
+BIAS for 10 cycles, with a four-bit counter. The wake at ss_cold then peaks at 12.5 mA, and its
+wake time fell from 773 to 753 us, because the ramp no longer waits for FB to come down to VSS.
+
 2. Run Times
 ============
 

@@ -115,3 +115,55 @@ of the project's own are in signoff/navela.toml.
      - A0 beta p1 is held below 8 MHz, and the Gm(s) cell's whole lag is held to that of one
        10 MHz pole (gmz_phase_7m_deg of 35 degrees or less).
      - stb, ea (row ea_gain_bandwidth), gmz (rows gmz_pole and gmz_phase)
+
+3. Review of the First Cut
+==========================
+
+The first cut's netlists and benches were read again and rerun at the three corners and at five
+range crossings outside them. Each finding below is a failing case seen in those runs. Its fix
+and covering run are given in the same way as above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 12 26 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - 14
+     - The wake drew 33 mA at tt, 38 mA at ss_cold and 58 mA at ff_hot into 2.2 uF and 1 mA,
+       set by a GATE undershoot at release, and the ramp time spread 2.6 to 1 over the corners.
+       A coin cell of 10 to 50 ohm would dip 0.5 to 2 V under such a peak.
+     - erodes the wake, risks the logic rail
+     - The soft-start current comes from VREF across a res_high_po, so the ramp spreads with
+       R C alone, and the ramp waits for the pass to conduct (design notes 1.19).
+     - wake at every corner (row wake_inrush, 25 mA at most)
+   * - 15
+     - The bias cell's outputs moved 4%/V with VIN, which set most of the amplifier's gate
+       tracking and left PSRR at 1 kHz 2.5 dB of margin.
+     - erodes psrr_1k
+     - Every drain that followed VIN is cascoded (design notes 1.18).
+     - bias_line (row bias_line, 1%/V at most), psrr
+   * - 16
+     - At ff, 2.4 V and -20 C the dropout run ended at 1.85 V before the output fell 1%, and
+       printed no figure.
+     - a corner with no figure
+     - The input ramps to 1.7 V, and a run with no 1% point says so and gives no figure
+       (design notes 1.20).
+     - dropout at the corners and the crossings
+   * - 17
+     - At ff, 2.4 V, a 1.62 V logic rail and -20 C PG rose 30 clock cycles after pg_cmp instead
+       of 10.
+     - wake time and PG timing untrustworthy
+     - The trapezoidal rule rang on the kit flops' bare inner nodes and flipped a holding latch.
+       Every deck with the transistor sequencer integrates with gear (design notes 1.21).
+     - seq (rows seq_pg_cycles and seq_pg_cycles_crossing)
+   * - 18
+     - The xschem views of the first cut were a grid of devices joined by labels, so the
+       topology of the cells to be drawn could not be read.
+     - blocks a design review of the drawn cells
+     - nv_ea and nv_gmz are hand-drawn schematics with wires and signal flow, and xschem
+       netlists them for the benches and LVS.
+     - lvs of signoff/nv_ea.toml and signoff/nv_gmz.toml

@@ -20,9 +20,11 @@ module nv_seq (
     localparam logic [2:0] RAMP = 3'b011;
     localparam logic [2:0] GOOD = 3'b111;
 
-    localparam logic [2:0] BIAS_LAST = 3'd4;   // 5 cycles of bias
-    localparam logic [2:0] RAMP_LAST = 3'd7;   // 8 high samples
-    localparam logic [2:0] GOOD_LAST = 3'd1;   // 2 low samples
+    // Hold BIAS for 10 cycles, because the Gm(s) cell moves FB by up to 0.1 V while it starts and
+    // settles only 50 to 80 us after bias_en; a release before that leaves VSS off FB
+    localparam logic [3:0] BIAS_LAST = 4'd9;   // 10 cycles of bias
+    localparam logic [3:0] RAMP_LAST = 4'd7;   // 8 high samples
+    localparam logic [3:0] GOOD_LAST = 4'd1;   // 2 low samples
 
     // ------------------------------------------------------------------
     // Enable synchroniser
@@ -56,28 +58,28 @@ module nv_seq (
     // State machine
     // ------------------------------------------------------------------
     (* fsm_encoding = "none" *) logic [2:0] state;
-    logic [2:0] count;
+    logic [3:0] count;
     logic [2:0] state_next;
-    logic [2:0] count_next;
+    logic [3:0] count_next;
 
     always_comb begin
         state_next = state;
-        count_next = 3'd0;
+        count_next = 4'd0;
         case (state)
             OFF: begin
                 state_next = BIAS;
             end
             BIAS: begin
                 if (count == BIAS_LAST) state_next = RAMP;
-                else                    count_next = count + 3'd1;
+                else                    count_next = count + 4'd1;
             end
             RAMP: begin
                 if (pg_ok && count == RAMP_LAST) state_next = GOOD;
-                else if (pg_ok)                  count_next = count + 3'd1;
+                else if (pg_ok)                  count_next = count + 4'd1;
             end
             GOOD: begin
                 if (!pg_ok && count == GOOD_LAST) state_next = RAMP;
-                else if (!pg_ok)                  count_next = count + 3'd1;
+                else if (!pg_ok)                  count_next = count + 4'd1;
             end
             default: begin
                 state_next = OFF;
@@ -88,7 +90,7 @@ module nv_seq (
     always_ff @(posedge clk or negedge run) begin
         if (!run) begin
             state <= OFF;
-            count <= 3'd0;
+            count <= 4'd0;
         end else begin
             state <= state_next;
             count <= count_next;

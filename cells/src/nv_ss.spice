@@ -17,16 +17,17 @@ XMINREF  ota_out   VREF      ota_tail  GND sky130_fd_pr__nfet_g5v0d10v5 W=4    L
 XMINRES  ota_diode vi_res    ota_tail  GND sky130_fd_pr__nfet_g5v0d10v5 W=4    L=2   nf=1 mult=1  ; matched to the VREF side
 XMLDIODE ota_diode ota_diode VIN       VIN sky130_fd_pr__pfet_g5v0d10v5 W=1    L=4   nf=1 mult=1  ; PMOS mirror load
 XMLOUT   ota_out   ota_diode VIN       VIN sky130_fd_pr__pfet_g5v0d10v5 W=1    L=4   nf=1 mult=1  ; matches the load diode
-XMVI     vi_res    ota_out   VIN       VIN sky130_fd_pr__pfet_g5v0d10v5 W=1    L=4   nf=1 mult=8  ; eight units at 150 nA, the ramp stack's unit
+XMVI     vi_res    ota_out   VIN       VIN sky130_fd_pr__pfet_g5v0d10v5 W=1    L=4   nf=1 mult=8  ; eight units at 133 nA, the ramp stack's unit
 XCMILLER ota_out   vi_res                  sky130_fd_pr__cap_mim_m3_1     W=16   L=16  MF=1    ; 0.54 pF, splits the two poles of the V to I loop
-XRVI1    vi_res    vi_res_1  GND           sky130_fd_pr__res_high_po_0p35 L=128 mult=1        ; 125 kohm unit, 1 Mohm in all, 1.2 uA
+XRVI1    vi_res    vi_res_1  GND           sky130_fd_pr__res_high_po_0p35 L=128 mult=1        ; 125 kohm unit, 1.125 Mohm in all, 1.07 uA
 XRVI2    vi_res_1  vi_res_2  GND           sky130_fd_pr__res_high_po_0p35 L=128 mult=1        ; same unit
 XRVI3    vi_res_2  vi_res_3  GND           sky130_fd_pr__res_high_po_0p35 L=128 mult=1        ; same unit
 XRVI4    vi_res_3  vi_res_4  GND           sky130_fd_pr__res_high_po_0p35 L=128 mult=1        ; same unit
 XRVI5    vi_res_4  vi_res_5  GND           sky130_fd_pr__res_high_po_0p35 L=128 mult=1        ; same unit
 XRVI6    vi_res_5  vi_res_6  GND           sky130_fd_pr__res_high_po_0p35 L=128 mult=1        ; same unit
 XRVI7    vi_res_6  vi_res_7  GND           sky130_fd_pr__res_high_po_0p35 L=128 mult=1        ; same unit
-XRVI8    vi_res_7  GND       GND           sky130_fd_pr__res_high_po_0p35 L=128 mult=1        ; same unit
+XRVI8    vi_res_7  vi_res_8  GND           sky130_fd_pr__res_high_po_0p35 L=128 mult=1        ; same unit
+XRVI9    vi_res_8  GND       GND           sky130_fd_pr__res_high_po_0p35 L=128 mult=1        ; same unit
 XMVIOFF  ota_out   EN_H      VIN       VIN sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 nf=1 mult=1  ; holds the copy devices off while disabled
 
 * ----------------------------------------------------------------------
@@ -68,6 +69,6 @@ XMRUNP   ramp      SS_RELB_H VSS       VIN sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L
 * Tracking switch and capacitor
 * ----------------------------------------------------------------------
 XMTRACK  VSS       SS_RELB_H FB        GND sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 nf=1 mult=1 ; FB below 0.7 V, NMOS alone suffices
-XCSS     VSS       GND                     sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=6           ; about 11 pF, 0.6 V about 400 us after release at tt
+XCSS     VSS       GND                     sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=6           ; about 11 pF, 0.6 V about 450 us after release at tt
 C_wire_vss VSS GND 20f
 .ends
