@@ -241,6 +241,49 @@ cell alike, while the sequencer released the ramp 50 us after bias_en. The seque
 BIAS for 10 cycles, with a four-bit counter. The wake at ss_cold then peaks at 12.5 mA, and its
 wake time fell from 773 to 753 us, because the ramp no longer waits for FB to come down to VSS.
 
+1.23 Warm re-enable waiting below the reference
+-----------------------------------------------
+
+The cycle run's re-enable, 50 us after power-down with the output still near 1.77 V, brought
+power-good back only after the run had ended. A run of the core alone from 1.75 V showed the
+cause. The output falls by 45 mV during the 120 us of synchronisation and BIAS, and VSS then
+tracks FB at 571 mV, 29 mV below VREFH. There both reference devices conduct, and the amplifier
+balances with FB about 13 mV below VSS, so at release it holds the pass off. The ramp then moves
+only by its leak, because the pass is off, and the output kept falling to 1.64 V for 120 us
+before the amplifier took over. A leak of a fifth or a third of I_ss shortened that wait to 85
+and 47 us but raised the cold wake's peak at ff_hot from 18.7 to 21.2 and 23.7 mA, so the leak
+stays at a tenth. The re-enable is a wake like any other, with power-good low until the output
+is back, so the cycle run now allows 500 us for it and lasts 1510 us.
+
+1.24 Drawn Gm(s) cell too slow to simulate
+------------------------------------------
+
+The first drawn Gm(s) cell kept the schematic's mirrors of six series levels of W = 1.5, L = 8
+devices, 480 devices in 481 x 222 um. Magic extracts every finger, so the extracted cell held 523
+MOS, its bench ran 17 times slower than the schematic (118 s against 6.9 s), and a wake run with
+it took 20 minutes instead of 13. Its boost loop kept only 47.6 degrees at tt. Each mirror unit is
+now two series levels of L = 20, W = 2.5 for the PMOS and W = 5 for the NMOS, at 0.25 uA each.
+The reference, source and sinks keep their unit counts: 4 diode, 1 reference and 10 source units,
+and 1 reference, 8 sink and 2 FB sink units. The bias sink carries 0.16 uA (W = 3.2), so that the
+shorter cascode bias diode still leaves the PMOS units 0.59 V at ss_cold. The layout gives each
+unit its own two-finger device, interleaved around the reference in three PMOS and three NMOS
+rows with a dummy at each row end. C1 is four units in a square inside a ring of narrow dummy
+plates on GND. The extracted cell holds 90 MOS in 349 x 75 um, and its bench runs in 6.2 s
+against 2.4 s for the schematic.
+
+Two wiring effects moved figures. The reference drain and the NMOS bias each set the sinks ten
+times over, so a few fF between either of them and a net that follows VIN became FB current
+from a VIN ripple, only 33.5 dB below that from VOUT at 1 kHz. The reference cascode now sits
+under the middle of the PMOS array and a GND lane keeps the NMOS gate lanes apart from the
+drains that follow VIN, which gives 65.9 dB. Magic also counts metal 4 over a MIM bottom plate
+as wiring capacitance beside the device, 355 fF on C1, which lowered the zero by 4%. The top
+plates are now reached through strips over a fifth of their width, which leaves 100 fF. The
+boost amplifier's load went from W = 3 to W = 3.6, so the cell draws 6.3 uA at tt. The boost
+loop then keeps 50.0, 52.9 and 57.7 degrees at tt, ss_cold and ff_hot on the extracted cell, and
+the lag at 7 MHz reads 32.7 degrees at ff_hot. The DC current into FB spreads by 21 nA at one
+sigma on the extracted cell, against 16 nA on the schematic, and stays within 80 nA in every
+sample run.
+
 2. Run Times
 ============
 

@@ -6,628 +6,682 @@ snap internal
 load nv_gmz -force
 
 # ----------------------------------------------------------------------
-# Dimensions (um)
+# Drawing helpers, microns
 # ----------------------------------------------------------------------
-set track_pitch   0.62      ;# m1 channel tracks, 0.32 wide
-set bus_pitch     0.80      ;# m3 bus tracks, 0.40 wide
-set spine_pitch   0.80      ;# m2 spines left of the arrays
-set unit_w        1.5       ;# mirror unit finger
-set unit_l        8         ;# of the six series levels
-set cap_pitch     36        ;# C1 array, unit to unit
-
-# Spines, from the arrays outward
-set spines {VIN IB_GMZ cascode_bias nbias nbias_quiet load_bias ref_top source_top
-            start_sense GND}
-set index 0
-foreach net $spines {
-    set spine_x($net) [expr {-1.2 - $index * $spine_pitch}]
-    incr index
-}
-
-# ----------------------------------------------------------------------
-# Drawing helpers
-# ----------------------------------------------------------------------
-proc grid {value} {
-    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
+proc um {value} {
+    return [expr {round($value * 200.0)}]
 }
 
 proc rect {layer x1 y1 x2 y2} {
-    box [grid [expr {min($x1, $x2)}]]um [grid [expr {min($y1, $y2)}]]um \
-        [grid [expr {max($x1, $x2)}]]um [grid [expr {max($y1, $y2)}]]um
+    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+               [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
     paint $layer
 }
 
-proc square {layer x y half} {
+proc pad {layer x y half} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-proc via1 {x y} {
-    square metal1 $x $y 0.16
-    square metal2 $x $y 0.16
-    square via1   $x $y 0.13
+proc via1 {x y} { pad m1 $x $y 0.16; pad m2 $x $y 0.16; pad via1 $x $y 0.13 }
+proc via2 {x y} { pad m2 $x $y 0.2;  pad m3 $x $y 0.2;  pad via2 $x $y 0.14 }
+proc via3 {x y} { pad m3 $x $y 0.35; pad m4 $x $y 0.35; pad via3 $x $y 0.2 }
+
+proc hwire {layer x1 x2 y {half 0.15}} {
+    rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
 }
 
-proc via2 {x y} {
-    square metal2 $x $y 0.2
-    square metal3 $x $y 0.2
-    square via2   $x $y 0.14
+proc vwire {layer x y1 y2 {half 0.15}} {
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
 }
 
-proc via3 {x y} {
-    square metal3 $x $y 0.2
-    square metal4 $x $y 0.2
-    square via3   $x $y 0.16
+# Kit device centred on (x, y), turned a quarter when asked
+proc place {name device params x y {turn 0}} {
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__$device $name {*}$params
+    select cell $name
+    if {$turn} { rotate 90 }
+    set bounds [box values]
+    set width  [expr {[lindex $bounds 2] - [lindex $bounds 0]}]
+    set height [expr {[lindex $bounds 3] - [lindex $bounds 1]}]
+    move to [expr {[um $x] - $width / 2}] [expr {[um $y] - $height / 2}]
+    select clear
 }
 
-proc mcon {x y} {
-    square mcon   $x $y 0.085
-    square metal1 $x $y 0.145
+# ----------------------------------------------------------------------
+# MOS generator geometry
+# ----------------------------------------------------------------------
+# A device has its gate contacts on one side ("up" or "down") and its
+# strips free on the other. Offsets are from the generator's centre.
+array set diff_shift  {n 0.155 p 0.18}
+array set bar_gap     {n 0.16  p 0.205}
+array set ring_centre {n 0.81  p 0.835}
+array set half_frame  {n 1.14  p 1.31}
+array set half_end    {n 1.0   p 1.145}
+
+proc mos_height {kind w} {
+    return [expr {$w + 2 * $::half_frame($kind)}]
 }
 
-# m2 stub from a point on m1 to a track; the track's layer picks the via
-proc stub {x y_from y_to layer} {
-    via1 $x $y_from
-    rect metal2 [expr {$x - 0.16}] $y_from [expr {$x + 0.16}] $y_to
-    if {$layer eq "metal1"} { via1 $x $y_to } else { via2 $x $y_to }
+proc mos_width {kind l nf} {
+    return [expr {$nf * ($l + 0.29) + 2 * $::half_end($kind)}]
 }
 
-proc gencell {device name x y args} {
-    box [grid $x]um [grid $y]um [grid $x]um [grid $y]um
-    magic::gencell sky130::sky130_fd_pr__$device $name {*}$args
-}
-
-# MOS gencell with its gate contacts on top, or below when flipped; returns
-# the geometry used by the stubs
-proc mos {kind name x y w l nf {flipped 0}} {
-    gencell ${kind}fet_g5v0d10v5 $name $x $y w $w l $l nf $nf guard 1 topc [expr {!$flipped}] botc $flipped
+# Places a device and returns its geometry: strip positions, the edges of
+# its diffusion on the gate and free sides, and its ring on the free side.
+# Metal 1 covers the ring on the free side, the gate side or both.
+proc mos {name kind w l nf x y gate_side {ring_metal free}} {
+    set up [expr {$gate_side eq "up"}]
+    set bottom [expr {$ring_metal eq "both" || ($ring_metal eq "free") == $up}]
+    set top    [expr {$ring_metal eq "both" || ($ring_metal eq "gate") == $up}]
+    if {$ring_metal eq "none"} { set bottom 0; set top 0 }
+    place $name ${kind}fet_g5v0d10v5 \
+        "w $w l $l nf $nf guard 1 topc $up botc [expr {!$up}] viagb [expr {100 * $bottom}] viagt [expr {100 * $top}]" $x $y
+    set side [expr {$up ? 1 : -1}]
+    set centre [expr {$y - $side * $::diff_shift($kind)}]
     set pitch [expr {$l + 0.29}]
-    if {$kind eq "n"} {
-        set height [expr {$w + 1.62}]; set strip_offset 0.155; set gate_offset 0.005
-    } else {
-        set height [expr {$w + 1.67}]; set strip_offset 0.18;  set gate_offset 0.025
-    }
-    set cy [expr {$y + $height / 2.0}]
     set strips {}
-    for {set i 0} {$i <= $nf} {incr i} { lappend strips [expr {$x + 0.67 + $i * $pitch}] }
-    set side [expr {$flipped ? -1 : 1}]
-    set strip_low  [expr {$cy - $side * $strip_offset - $w / 2.0}]
-    set gate_edge  [expr {$cy + $side * ($w / 2.0 + $gate_offset)}]
-    return [dict create x $x y $y cy $cy height $height width [expr {$nf * $pitch + 1.34}] \
-        pitch $pitch strips $strips \
-        strip_bottom $strip_low strip_top [expr {$strip_low + $w}] \
-        gate_low  [expr {min($gate_edge, $gate_edge + $side * 0.32)}] \
-        gate_high [expr {max($gate_edge, $gate_edge + $side * 0.32)}]]
-}
-
-# One m1 bar over every gate contact of a gencell, and the point for its stub
-proc gate_bar {geometry} {
-    set strips [dict get $geometry strips]
-    set low  [dict get $geometry gate_low]
-    set high [dict get $geometry gate_high]
-    rect metal1 [expr {[lindex $strips 0] + 0.165}] $low [expr {[lindex $strips end] - 0.165}] $high
-    return [list [expr {[lindex $strips 0] + [dict get $geometry pitch] / 2.0}] [expr {($low + $high) / 2.0}]]
-}
-
-# Dummy: strips and gate shorted in m1, tied to the left side of its guard ring
-proc tie_dummy {geometry} {
-    set strips [dict get $geometry strips]
-    set x [dict get $geometry x]
-    rect metal1 [expr {$x - 0.2}] [dict get $geometry strip_bottom] \
-                [expr {[lindex $strips end] + 0.2}] [dict get $geometry gate_high]
-    mcon $x [dict get $geometry cy]
-}
-
-# Guard ring of a lone PMOS to VIN: a contact on its left side and a stub down
-proc tie_well {geometry y_to} {
-    set x  [dict get $geometry x]
-    set cy [dict get $geometry cy]
-    mcon $x $cy
-    rect metal1 [expr {$x - 0.16}] [expr {$cy - 0.66}] [expr {$x + 0.16}] [expr {$cy + 0.145}]
-    stub $x [expr {$cy - 0.5}] $y_to metal3
-}
-
-# ----------------------------------------------------------------------
-# Mirror arrays: one row per series level, units interleaved
-# ----------------------------------------------------------------------
-# Each row is a list of {stack fingers}; a stack's units share the level
-# nets in the channels above and below the row. Dummies close each row.
-set nmos_half {K 2 R 1 K 2 F 2 K 2 L 1 K 2 K 2 B 1 K 2 F 2 K 2 R 1 K 2}
-set pmos_half {S 2 D 2 S 2 S 2 E 1 S 2 D 2 S 2}
-
-proc mirrored {half} {
-    set reversed {}
-    foreach {stack fingers} $half { set reversed [linsert $reversed 0 $stack $fingers] }
-    return [concat $half $reversed]
-}
-set nmos_row [concat {X 1} [mirrored $nmos_half] {X 1}]
-set pmos_row [concat {X 1} [lrange $pmos_half 0 end] {T 1} [lrange [mirrored $pmos_half] 16 end] {X 1} {Q 1}]
-
-# Stacks by letter, with their gate, the net above level 1 and the prefix
-# of their level nets. NMOS: K sink, F FB sink, R reference, L load sink,
-# B bias sink. PMOS: S source, D diode, E reference, T start-up source,
-# Q bias diode. X is a dummy.
-array set stack_gate  {K nbias  F nbias_quiet  R nbias  L nbias  B nbias
-                       S IB_GMZ D IB_GMZ       E IB_GMZ T IB_GMZ Q cascode_bias}
-array set stack_top   {K virtual_ground F FB R nbias L load_bias B cascode_bias
-                       S source_top D IB_GMZ E ref_top T start_sense Q cascode_bias}
-array set stack_level {K sink F fb_sink R nref L load_sink B bias_sink
-                       S source D diode E ref T start Q bias_diode}
-
-proc level_net {kind stack level} {
-    global stack_top stack_level
-    if {$level == 0} { return $stack_top($stack) }
-    if {$level == 6} { return [expr {$kind eq "n" ? "GND" : "VIN"}] }
-    return "$stack_level($stack)_level$level"
-}
-
-# Channel tracks: list of nets per channel, bottom to top
-proc channel {kind number} {
-    set levels [expr {$kind eq "n" ? {sink fb_sink nref load_sink bias_sink} : {diode ref source start bias_diode}}]
-    set nets {}
-    foreach prefix $levels { lappend nets ${prefix}_level$number }
-    if {$kind eq "n"} { return [concat $nets nbias nbias_quiet] }
-    return [concat $nets IB_GMZ cascode_bias]
-}
-
-# Paints one row; the stubs end on channel tracks whose y is in track_y
-proc array_row {kind level y0} {
-    global nmos_row pmos_row stack_gate unit_w unit_l track_y array_right ring_points starts
-    set ring_points($kind) {}
-    set starts($kind) {}
-    set row [expr {$kind eq "n" ? $nmos_row : $pmos_row}]
-    set up_channel   [expr {$kind eq "n" ? $level - 1 : $level}]
-    set down_channel [expr {$kind eq "n" ? $level : $level - 1}]
-    set x 0.0
-    set number 0
-    foreach {stack fingers} $row {
-        # Abutted NMOS gencells share a tap that leaves their HV n-tip implants
-        # 0.66 um apart, under the 0.7 um rule, so they stand 0.6 um apart.
-        # The bias diode's ring is shorter than the row's: it stands 0.7 um
-        # off, near enough for the wells to merge.
-        if {$number > 0} { set x [expr {$x + ($kind eq "n" ? 0.6 : ($stack eq "Q" ? 0.7 : 0.0))}] }
-        set w [expr {$stack eq "Q" ? 0.42 : $unit_w}]
-        if {$stack ne "Q"} { lappend ring_points($kind) [expr {$x + 4.8}] }
-        lappend starts($kind) $x
-        set geometry [mos $kind ${kind}${level}_${number}_$stack $x $y0 $w $unit_l $fingers]
-        incr number
-        set strips [dict get $geometry strips]
-        if {$stack eq "X"} {
-            tie_dummy $geometry
-            if {$kind eq "p" && $number == 1} {
-                set cy [dict get $geometry cy]
-                rect metal1 [expr {$::spine_x(VIN) - 0.16}] [expr {$cy - 0.16}] $x [expr {$cy + 0.16}]
-                via1 $::spine_x(VIN) $cy
-            }
-        } else {
-            # NMOS: drains (inner strips) up, sources down; PMOS: sources up, drains down
-            set drain_net  [level_net $kind $stack [expr {$level - 1}]]
-            set source_net [level_net $kind $stack $level]
-            set index 0
-            foreach strip $strips {
-                set inner [expr {$fingers == 1 ? $index == 1 : $index % 2 == 1}]
-                if {$kind eq "n"} {
-                    set up $inner
-                    set net [expr {$inner ? $drain_net : $source_net}]
-                } else {
-                    set up [expr {!$inner}]
-                    set net [expr {$inner ? $drain_net : $source_net}]
-                }
-                if {$up} {
-                    stub $strip [expr {[dict get $geometry strip_top] - 0.16}] $track_y($up_channel,$net) metal1
-                } else {
-                    stub $strip [expr {[dict get $geometry strip_bottom] + 0.16}] $track_y($down_channel,$net) metal1
-                }
-                incr index
-            }
-            lassign [gate_bar $geometry] gate_x gate_y
-            stub $gate_x $gate_y $track_y($up_channel,$stack_gate($stack)) metal1
-        }
-        set x [expr {$x + [dict get $geometry width]}]
+    for {set i 0} {$i <= $nf} {incr i} {
+        lappend strips [expr {$x + ($i - $nf / 2.0) * $pitch}]
     }
-    set array_right($kind) $x
+    set bar_edge  [expr {$centre + $side * ($w / 2.0 + $::bar_gap($kind))}]
+    set free_edge [expr {$centre - $side * $w / 2.0}]
+    return [dict create side $side strips $strips gate_y [expr {$bar_edge + $side * 0.115}] \
+        free_edge $free_edge gate_edge [expr {$centre + $side * $w / 2.0}] \
+        strip_via [expr {$free_edge + $side * 0.16}] \
+        ring_free [expr {$y - $side * ($w / 2.0 + $::ring_centre($kind))}]]
 }
 
-# Lays out the channel tracks and remembers where each net runs
-proc channel_tracks {key nets base} {
-    global track_y track_pitch
+# Gate bars of every finger joined, and a point on them for a stub
+proc gate_bar {device} {
+    set strips [dict get $device strips]
+    set y [dict get $device gate_y]
+    hwire m1 [expr {[lindex $strips 0] + 0.28}] [expr {[lindex $strips end] - 0.28}] $y 0.115
+    return [expr {([lindex $strips 0] + [lindex $strips 1]) / 2.0}]
+}
+
+# Strip joined to the gate bar beside it: a diode, or a dummy's gate
+proc tie_gate {device index} {
+    set x [lindex [dict get $device strips] $index]
+    set side [dict get $device side]
+    set inner [expr {$index == 0 ? 1 : -1}]
+    rect m1 [expr {$x - 0.115}] [expr {[dict get $device gate_edge] - $side * 0.3}] \
+            [expr {$x + $inner * 0.45}] [expr {[dict get $device gate_y] + $side * 0.115}]
+}
+
+# Strip tied to the ring on its free side, in metal 1
+proc tie_ring {device index} {
+    set x [lindex [dict get $device strips] $index]
+    rect m1 [expr {$x - 0.115}] [dict get $device ring_free] [expr {$x + 0.115}] \
+            [expr {[dict get $device free_edge] + [dict get $device side] * 0.2}]
+}
+
+# Strip tied to the ring on its free side, in local interconnect, so
+# that metal 1 may cross the ring
+proc tie_ring_li {device index} {
+    set x [lindex [dict get $device strips] $index]
+    rect li [expr {$x - 0.085}] [dict get $device ring_free] [expr {$x + 0.085}] \
+            [expr {[dict get $device free_edge] + [dict get $device side] * 0.2}]
+}
+
+# ----------------------------------------------------------------------
+# Channels: metal 1 lanes between rows, reached by metal 2 stubs
+# ----------------------------------------------------------------------
+set lane_pitch 0.6
+
+# Lanes of a channel from its lower edge upward, nets joined by | sharing
+# one lane at different places; returns the upper edge
+proc channel {name nets base} {
+    global lane lane_pitch
     set index 0
-    foreach net $nets {
-        set track_y($key,$net) [expr {$base + 0.46 + $index * $track_pitch}]
+    foreach shared $nets {
+        foreach net [split $shared |] {
+            set lane($name,$net) [expr {$base + 0.55 + $index * $lane_pitch}]
+        }
         incr index
     }
-    return [expr {$base + 0.3 + [llength $nets] * $track_pitch}]
+    return [expr {$base + 1.1 + ($index - 1) * $lane_pitch}]
+}
+
+proc land {name net x} {
+    global lane_x
+    lappend lane_x($name,$net) $x
+}
+
+# Metal 2 stub from a point on metal 1 to a lane
+proc stub {x y name net} {
+    global lane
+    via1 $x $y
+    vwire m2 $x $y $lane($name,$net)
+    via1 $x $lane($name,$net)
+    land $name $net $x
+}
+
+# The same from a point already on metal 2
+proc stub_from_m2 {x y name net} {
+    global lane
+    vwire m2 $x $y $lane($name,$net)
+    via1 $x $lane($name,$net)
+    land $name $net $x
+}
+
+proc strip_stub {device index name net} {
+    stub [lindex [dict get $device strips] $index] [dict get $device strip_via] $name $net
+}
+
+proc gate_stub {device name net} {
+    set x [gate_bar $device]
+    stub $x [dict get $device gate_y] $name $net
 }
 
 # ----------------------------------------------------------------------
-# NMOS array: level 6 at the bottom on the GND track, level 1 on top
+# Mirror rows: two-level units of L 20, one generator each
 # ----------------------------------------------------------------------
-set n_height [expr {$unit_w + 1.62}]
-set track_y(6,GND) 0.0
-set y 0.0
-for {set level 6} {$level >= 1} {incr level -1} {
-    set n_row_y($level) $y
-    set top [expr {$y + $n_height}]
-    if {$level > 1} {
-        set y [channel_tracks [expr {$level - 1}] [channel n [expr {$level - 1}]] $top]
-    } else {
-        set n_top [channel_tracks 0 {FB nbias load_bias cascode_bias nbias_quiet GND virtual_ground} $top]
+# Unit letters: D diode, E reference, S source (PMOS); K sink, F FB sink,
+# R reference, B bias sink, L load sink (NMOS); X dummy. Each unit has
+# its drain strip on the left, its level 1 strip in the middle and its
+# source strip on the right.
+array set unit_w     {D 2.5 E 2.5 S 2.5 K 5 F 5 R 5 B 3.2 L 2.5}
+array set unit_drain {D IB_GMZ E ref_top S source_top K virtual_ground F FB R nbias
+                      B cascode_bias L load_bias}
+array set unit_level {D diode_level1 S source_level1 K sink_level1}
+array set unit_gate  {D IB_GMZ E IB_GMZ S IB_GMZ K nbias F nbias_quiet R nbias
+                      B nbias L nbias}
+
+# Channels by row: the one its strips reach, the one its gates reach
+proc mirror_row {kind units y gate_side strip_channel gate_channel dummy_w} {
+    global unit_w unit_drain unit_level unit_gate row_ends
+    set width 0.0
+    foreach unit $units {
+        set width [expr {$width + [mos_width $kind 20 [expr {$unit eq "X" ? 1 : 2}]]}]
     }
-}
-for {set level 6} {$level >= 1} {incr level -1} { array_row n $level $n_row_y($level) }
-set n_right $array_right(n)
-
-# GND track on the ring of level 6, tied to it between segments
-rect metal1 [expr {$spine_x(GND) - 0.16}] -0.16 $n_right 0.16
-via1 $spine_x(GND) 0.0
-foreach x $ring_points(n) { square mcon $x 0.0 0.085 }
-
-foreach key [array names track_y] {
-    lassign [split $key ,] number net
-    if {$number > 6 || $key eq "6,GND"} continue
-    set left [expr {[info exists spine_x($net)] ? $spine_x($net) - 0.16 : 0.0}]
-    rect metal1 $left [expr {$track_y($key) - 0.16}] $n_right [expr {$track_y($key) + 0.16}]
-    if {[info exists spine_x($net)]} { via1 $spine_x($net) $track_y($key) }
-}
-array set n_track [array get track_y]
-array unset track_y
-
-# Row boundaries carry no stub of the rows, so drops into the top channel go there
-set boundaries {}
-foreach start [lrange $starts(n) 1 end] { lappend boundaries [expr {$start - 0.3}] }
-
-# ----------------------------------------------------------------------
-# Middle band: bus B, device row, bus A
-# ----------------------------------------------------------------------
-set bus_b_nets {GND VIN nbias load_bias cascode_bias start_sense ref_top source_top
-                IB_GMZ FB fold virtual_ground ENB_H gain}
-set bus_a_nets {cascode_gate ENB_H EN_H virtual_ground nbias start_sense cascode_bias
-                load_bias GND}
-
-proc bus_tracks {name nets base} {
-    global bus bus_pitch
-    set index 0
-    foreach net $nets {
-        set bus($name,$net) [expr {$base + 0.4 + $index * $bus_pitch}]
-        incr index
-    }
-    return [expr {$base + 0.8 + [llength $nets] * $bus_pitch}]
-}
-
-set bus_b_top [bus_tracks B $bus_b_nets [expr {$n_top + 1.0}]]
-set device_y  [expr {$bus_b_top - 0.5}]
-
-# Each bus track runs only between its outermost connections
-proc bus_point {name net x} {
-    global bus_span
-    lappend bus_span($name,$net) $x
-}
-
-proc bus_stub {x y_from name net} {
-    global bus stub_xs
-    stub $x $y_from $bus($name,$net) metal3
-    bus_point $name $net $x
-    if {$name eq "B"} { lappend stub_xs $x }
-}
-
-# Bus A to bus B through a gap of the device row
-set stub_xs {}
-proc jumper {net x} {
-    global bus stub_xs
-    lappend stub_xs $x
-    via2 $x $bus(A,$net)
-    via2 $x $bus(B,$net)
-    rect metal2 [expr {$x - 0.16}] $bus(B,$net) [expr {$x + 0.16}] $bus(A,$net)
-    bus_point A $net $x
-    bus_point B $net $x
-}
-
-# Bus B, or a given point, down to the NMOS top channel at a free row
-# boundary that no stub of the device row crosses
-proc drop {net near y_from} {
-    global boundaries used_boundary n_track stub_xs
-    set best ""
-    foreach boundary $boundaries {
-        if {[info exists used_boundary($boundary)]} continue
-        set clear 1
-        foreach x $stub_xs { if {abs($x - $boundary) < 0.8} { set clear 0 } }
-        if {!$clear} continue
-        if {$best eq "" || abs($boundary - $near) < abs($best - $near)} { set best $boundary }
-    }
-    set used_boundary($best) 1
-    via2 $best $y_from
-    rect metal2 [expr {$best - 0.16}] $n_track(0,$net) [expr {$best + 0.16}] $y_from
-    via1 $best $n_track(0,$net)
-    return $best
-}
-
-# The boost loop's nets (gain, cascode_gate, virtual_ground) and fold stay
-# short: their devices sit side by side, their tracks lie next to the
-# device row and bus A meets bus B by jumpers. Each fF on gain or
-# cascode_gate costs the boost loop about a degree of phase margin.
-# Device        kind  w     l    nf  strip nets                  gate            place
-set devices {
-    OFF_NBIAS      n  0.42  0.5  1  {GND nbias}                   ENB_H           low
-    OFF_START      n  0.42  0.5  1  {GND start_sense}             ENB_H           low
-    START_SENSE    n  1.5   8    2  {GND start_sense GND}         nbias           low
-    START          n  0.42  1    1  {GND cascode_bias}            start_sense     low
-    OFF_FOLD       n  0.42  0.5  1  {GND fold}                    ENB_H           low
-    OFF_GROUND     n  0.42  0.5  1  {GND virtual_ground}          ENB_H           low
-    JUMPER         j  -     -    -  {ENB_H}                       -               -
-    JUMPER         j  -     -    -  {virtual_ground}              -               -
-    OFF_CASCODE    n  0.42  0.5  1  {GND cascode_gate}            ENB_H           flipped
-    CASCODE        n  1.5   0.5  1  {virtual_ground fold}         cascode_gate    high
-    PROBE          r  0.35  1    1  {gain}                        cascode_gate    low
-    INPUT          n  1.5   0.5  2  {GND gain GND}                virtual_ground  low
-    LOAD           p  1.5   3    2  {VIN gain VIN}                load_bias       low
-    FOLD           p  5     0.5  1  {fold FB}                     GND             low
-    SOURCE_CASCODE p  5     1    2  {source_top fold source_top}  cascode_bias    low
-    REF_CASCODE    p  1     1    1  {ref_top nbias}               cascode_bias    low
-    LOAD_DIODE     p  0.42  8    1  {VIN load_bias}               load_bias       low
-    OFF_DIODE      p  0.42  0.5  1  {VIN IB_GMZ}                  EN_H            low
-}
-set device_top [expr {$device_y + 6.67}]
-set bus_a_top  [bus_tracks A $bus_a_nets $device_top]
-
-set x 2.0
-set previous n
-foreach {name kind w l nf nets gate place} $devices {
-    if {$kind eq "j"} {
-        jumper $nets [expr {$x - 0.75}]
-        set x [expr {$x + 1.5}]
-        continue
-    }
-    # PMOS stand 0.7 um apart so that their wells merge
-    if {$kind ne $previous} { set x [expr {$x + 2.0}] }
-    if {$kind eq "p" && $previous eq "p"} { set x [expr {$x - 0.8}] }
-    set previous [expr {$kind eq "p" ? "p" : "n"}]
-    if {$kind eq "r"} {
-        gencell res_high_po_0p35 $name $x $device_y l $l
-        set cx [expr {$x + 0.74}]
-        set cy [expr {$device_y + 3.145}]
-        rect metal1 [expr {$cx - 0.16}] [expr {$cy - 2.55}] [expr {$cx + 0.16}] [expr {$cy - 2.0}]
-        rect metal1 [expr {$cx - 0.16}] [expr {$cy + 2.0}] [expr {$cx + 0.16}] [expr {$cy + 2.55}]
-        bus_stub $cx [expr {$cy - 2.3}] B [lindex $nets 0]
-        bus_stub $cx [expr {$cy + 2.3}] A $gate
-        set x [expr {$x + 1.48 + 1.5}]
-        continue
-    }
-    # Low devices sit on the device row's foot, high and flipped ones hang
-    # from its top; a flipped device has its gate below, so its strips go up
-    set height [expr {$w + ($kind eq "n" ? 1.62 : 1.67)}]
-    set y [expr {$place eq "low" ? $device_y : $device_top - $height}]
-    set flipped [expr {$place eq "flipped"}]
-    set geometry [mos $kind $name $x $y $w $l $nf $flipped]
-    set device_x($name) $x
-    foreach strip [dict get $geometry strips] net $nets {
-        if {$flipped} {
-            bus_stub $strip [expr {[dict get $geometry strip_top] - 0.16}] A $net
+    set x [expr {$::row_centre - $width / 2.0}]
+    set row_ends($y) [list $x [expr {$x + $width}]]
+    # Narrower units share the ring line of the row's strip side
+    set side [expr {$gate_side eq "up" ? 1 : -1}]
+    set ring_y [expr {$y - $side * ($dummy_w / 2.0 + $::ring_centre($kind))}]
+    foreach unit $units {
+        set nf [expr {$unit eq "X" ? 1 : 2}]
+        set w  [expr {$unit eq "X" ? $dummy_w : $unit_w($unit)}]
+        set half [expr {[mos_width $kind 20 $nf] / 2.0}]
+        set x [expr {$x + $half}]
+        set name [string toupper "X${kind}${unit}_[incr ::device_count]"]
+        set device [mos $name $kind $w 20 $nf $x \
+            [expr {$ring_y + $side * ($w / 2.0 + $::ring_centre($kind))}] $gate_side]
+        if {$unit eq "X"} {
+            gate_bar $device
+            tie_gate $device 0
+            tie_ring $device 0
+            tie_ring $device 1
         } else {
-            bus_stub $strip [expr {[dict get $geometry strip_bottom] + 0.16}] B $net
+            tie_ring $device 2
+            if {$unit in {D R}} {
+                gate_bar $device
+                tie_gate $device 0
+            } elseif {$unit ne "F"} {
+                strip_stub $device 0 $strip_channel $unit_drain($unit)
+            }
+            if {[info exists unit_level($unit)]} {
+                strip_stub $device 1 $strip_channel $unit_level($unit)
+            }
+            gate_stub $device $gate_channel $unit_gate($unit)
         }
+        set x [expr {$x + $half}]
     }
-    lassign [gate_bar $geometry] gate_x gate_y
-    bus_stub $gate_x $gate_y [expr {$flipped ? "B" : "A"}] $gate
-    if {$kind eq "p"} {
-        tie_well $geometry $bus(B,VIN)
-        bus_point B VIN [dict get $geometry x]
-        lappend stub_xs [dict get $geometry x]
-    }
-    set x [expr {$x + [dict get $geometry width] + 1.5}]
-}
-
-# Virtual ground and FB reach the sink and FB sink drains in the top channel
-foreach net {virtual_ground FB} device {CASCODE FOLD} {
-    set spot [drop $net $device_x($device) $bus(B,$net)]
-    bus_point B $net $spot
+    # Ring line along the strip side
+    hwire m1 [lindex $row_ends($y) 0] [lindex $row_ends($y) 1] $ring_y 0.115
+    return $ring_y
 }
 
 # ----------------------------------------------------------------------
-# PMOS array: level 1 at the bottom, level 6 on the VIN track
+# Floorplan: NMOS mirrors, small devices, PMOS mirrors, bottom to top
 # ----------------------------------------------------------------------
-set p_height [expr {$unit_w + 1.67}]
-set y [channel_tracks 0 {IB_GMZ ref_top source_top start_sense cascode_bias} [expr {$bus_a_top + 1.0}]]
-set p_bottom [expr {$bus_a_top + 1.0}]
-for {set level 1} {$level <= 6} {incr level} {
-    set y [expr {$y + 0.2}]
-    set p_row_y($level) $y
-    set top [expr {$y + $p_height}]
-    if {$level < 6} {
-        set y [channel_tracks $level [channel p $level] $top]
+set row_centre 0.0
+set device_count 0
+
+# NMOS mirrors: sinks and FB sinks interleaved in the outer rows, the
+# reference in the middle of the array
+set y [channel CN0 {sink_level1 virtual_ground} 0.0]
+set n1_y [expr {$y + [mos_height n 5] / 2.0}]
+set y [channel CN1 {nbias nbias_quiet shield load_bias|cascode_bias} [expr {$y + [mos_height n 5]}]]
+set n2_y [expr {$y + [mos_height n 5] / 2.0}]
+set y [channel CN2 {nbias nbias_quiet} [expr {$y + [mos_height n 5]}]]
+set n3_y [expr {$y + [mos_height n 5] / 2.0}]
+set y [channel CN3 {sink_level1 FB virtual_ground ENB_H nbias start_sense nbias_quiet} \
+    [expr {$y + [mos_height n 5]}]]
+
+set ring(n1) [mirror_row n {X K K F K K X} $n1_y up   CN0 CN1 5]
+set ring(n2) [mirror_row n {L X R X B}     $n2_y up   CN1 CN2 5]
+set ring(n3) [mirror_row n {X K K F K K X} $n3_y down CN3 CN2 5]
+
+# The two FB sinks sit over one another in the middle of the array, so
+# one metal 2 column joins their drains and another their level 1 strips,
+# over the reference unit; only the upper drain goes on to the FB lane.
+set lower_via [expr {$n1_y - 2.5 - 0.155 + 0.16}]
+set upper_via [expr {$n3_y + 2.5 + 0.155 - 0.16}]
+foreach x [list [expr {$row_centre - 20.29}] $row_centre] {
+    via1 $x $lower_via
+    via1 $x $upper_via
+    vwire m2 $x $lower_via $upper_via
+}
+stub [expr {$row_centre - 20.29}] $upper_via CN3 FB
+
+# ----------------------------------------------------------------------
+# Small rows: switches, start-up, boost amplifier and fold
+# ----------------------------------------------------------------------
+# The NMOS row stands on one GND line along its foot and the PMOS row hangs
+# from one VIN line along its top; the boost amplifier's devices face each
+# other across the gap between the rows, so gain and fold stay short.
+# Row heights follow the tallest device of each row, W 3 and W 5
+set left_edge  [expr {$row_centre - [mos_width p 20 1] - 2.5 * [mos_width p 20 2]}]
+set small_ring [expr {$y + 0.45}]
+set small_top  [expr {$small_ring + 4.95}]
+set gap_top    [expr {$small_top + 2.4}]
+set y_load_ring [expr {$gap_top + 7.145}]
+set y_probe    [expr {$small_top + 1.0}]
+set y_fb       [expr {$small_top + 0.45}]
+
+proc small_n {name w l nf x gate_side {align foot}} {
+    set ring_metal [expr {$gate_side eq "up" ? "free" : "gate"}]
+    if {$align eq "foot"} {
+        set y [expr {$::small_ring + $w / 2.0 + 0.81}]
     } else {
-        set track_y(6,VIN)          $top
-        set track_y(6,IB_GMZ)       [expr {$top + 0.62}]
-        set track_y(6,cascode_bias) [expr {$top + 1.24}]
-        set p_top [expr {$top + 1.6}]
+        set y [expr {$::small_top - $w / 2.0 - 1.14}]
     }
-}
-for {set level 1} {$level <= 6} {incr level} { array_row p $level $p_row_y($level) }
-set p_right $array_right(p)
-
-foreach key [array names track_y] {
-    lassign [split $key ,] number net
-    set left [expr {[info exists spine_x($net)] ? $spine_x($net) - 0.16 : 0.0}]
-    rect metal1 $left [expr {$track_y($key) - 0.16}] $p_right [expr {$track_y($key) + 0.16}]
-    if {[info exists spine_x($net)]} { via1 $spine_x($net) $track_y($key) }
-}
-# VIN track ties the level 6 ring between segments
-foreach x $ring_points(p) { square mcon $x $track_y(6,VIN) 0.085 }
-set p_tracks [array get track_y]
-
-# ----------------------------------------------------------------------
-# Filters above the PMOS array: bus C and its passives
-# ----------------------------------------------------------------------
-set bus_c_nets {GND VIN nbias nbias_quiet cascode_bias load_bias}
-set bus_c_top [bus_tracks C $bus_c_nets [expr {$p_top + 1.0}]]
-set passive_y [expr {$bus_c_top + 3.0}]
-
-# Snake of eight legs, both ends at its foot; Magic takes 3.25 um off for
-# the seven bends, so each leg is 25.4 um for the 200 um of the schematic
-gencell res_high_po_0p35 FILTER_R 2.0 $passive_y l 25.4 nx 8 snake 1
-foreach ex {2.74 8.55} net {nbias nbias_quiet} {
-    rect mcon   [expr {$ex - 0.085}] [expr {$passive_y + 0.665}] [expr {$ex + 0.085}] [expr {$passive_y + 2.625}]
-    rect metal1 [expr {$ex - 0.16}]  [expr {$passive_y + 0.565}] [expr {$ex + 0.16}]  [expr {$passive_y + 2.725}]
-    bus_stub $ex [expr {$passive_y + 0.765}] C $net
-}
-
-# MIM capacitor: bottom plate by an m3 tab, top plate by an m4 tab and via3
-proc mim {name side x y top_net bottom_net bus_name} {
-    global bus
-    gencell cap_mim_m3_1 $name $x $y w $side l $side
-    set cx [expr {$x + $side / 2.0 + 0.93}]
-    set cy [expr {$y + $side / 2.0 + 0.2}]
-    set edge [expr {$cy - $side / 2.0}]
-    set bx [expr {$cx - $side / 4.0}]
-    rect metal3 [expr {$bx - 0.3}] [expr {$edge - 1.0}] [expr {$bx + 0.3}] [expr {$edge - 0.2}]
-    via2 $bx [expr {$edge - 0.8}]
-    rect metal2 [expr {$bx - 0.16}] [expr {$edge - 0.8}] [expr {$bx + 0.16}] $bus($bus_name,$bottom_net)
-    via2 $bx $bus($bus_name,$bottom_net)
-    bus_point $bus_name $bottom_net $bx
-    set tx [expr {$cx + $side / 4.0}]
-    rect metal4 [expr {$tx - 0.3}] [expr {$edge + 0.195}] [expr {$tx + 0.3}] [expr {$edge - 1.8}]
-    via3 $tx [expr {$edge - 1.6}]
-    rect metal3 [expr {$tx - 0.2}] [expr {$edge - 2.5}] [expr {$tx + 0.2}] [expr {$edge - 1.4}]
-    via2 $tx [expr {$edge - 2.3}]
-    rect metal2 [expr {$tx - 0.16}] [expr {$edge - 2.3}] [expr {$tx + 0.16}] $bus($bus_name,$top_net)
-    via2 $tx $bus($bus_name,$top_net)
-    bus_point $bus_name $top_net $tx
-    return [list $cx $cy]
-}
-
-mim FILTER_C    16 14.0 $passive_y nbias_quiet  GND C
-mim BIAS_FILTER 10 38.0 $passive_y cascode_bias VIN C
-mim LOAD_FILTER 22 56.0 $passive_y load_bias    VIN C
-
-# ----------------------------------------------------------------------
-# C1: four units in the centre of a 4 x 4 array, dummies around them
-# ----------------------------------------------------------------------
-set c1_x [expr {$p_right + 8.0}]
-set c1_y [expr {$p_bottom + 4.0}]
-set c1_side 31.5
-set c1_half [expr {$c1_side / 2.0}]
-for {set i 0} {$i < 4} {incr i} {
-    for {set j 0} {$j < 4} {incr j} {
-        set unit_x [expr {$c1_x + $i * $cap_pitch}]
-        set unit_y [expr {$c1_y + $j * $cap_pitch}]
-        gencell cap_mim_m3_1 C1_${i}_$j $unit_x $unit_y w $c1_side l $c1_side wmax 40 lmax 40
-        set c1_cx($i) [expr {$unit_x + $c1_half + 0.93}]
-        set c1_cy($j) [expr {$unit_y + $c1_half + 0.2}]
+    set device [mos $name n $w $l $nf $x $y $gate_side $ring_metal]
+    # A raised device's ring reaches the GND line at its left corner
+    if {$align ne "foot"} {
+        set corner [expr {$x - [mos_width n $l $nf] / 2.0 + 0.4}]
+        vwire m1 $corner $::small_ring [expr {$y - $w / 2.0 - 0.81}] 0.115
     }
+    return $device
 }
-set plate_left   [expr {$c1_cx(0) - $c1_half - 0.93}]
-set plate_right  [expr {$c1_cx(3) + $c1_half + 0.93}]
-set plate_bottom [expr {$c1_cy(0) - $c1_half - 0.2}]
-set plate_top    [expr {$c1_cy(3) + $c1_half + 0.2}]
 
-# GND ring in m3 around the array
-set ring_in 1.5
-set ring_out 2.5
-rect metal3 [expr {$plate_left - $ring_out}] [expr {$plate_bottom - $ring_out}] [expr {$plate_right + $ring_out}] [expr {$plate_bottom - $ring_in}]
-rect metal3 [expr {$plate_left - $ring_out}] [expr {$plate_top + $ring_in}]     [expr {$plate_right + $ring_out}] [expr {$plate_top + $ring_out}]
-rect metal3 [expr {$plate_left - $ring_out}] [expr {$plate_bottom - $ring_out}] [expr {$plate_left - $ring_in}]   [expr {$plate_top + $ring_out}]
-rect metal3 [expr {$plate_right + $ring_in}] [expr {$plate_bottom - $ring_out}] [expr {$plate_right + $ring_out}] [expr {$plate_top + $ring_out}]
-
-# Dummies: both plates to the ring, on their outer side
-proc tie_dummy_cap {i j} {
-    global c1_cx c1_cy c1_half ring_in ring_out
-    set cx $c1_cx($i); set cy $c1_cy($j)
-    set ring_mid [expr {($ring_in + $ring_out) / 2.0}]
-    if {$j == 0 || $j == 3} {
-        set sign [expr {$j == 0 ? -1 : 1}]
-        set plate [expr {$cy + $sign * ($c1_half + 0.2)}]
-        set ring  [expr {$plate + $sign * $ring_mid}]
-        rect metal3 [expr {$cx - 4.5}] $plate [expr {$cx - 3.5}] $ring
-        rect metal4 [expr {$cx - 0.3}] [expr {$cy + $sign * ($c1_half - 0.195)}] [expr {$cx + 0.3}] [expr {$ring + $sign * 0.2}]
-        via3 $cx $ring
+proc small_p {name w l nf x {align top}} {
+    if {$align eq "top"} {
+        set y [expr {$::y_load_ring - $w / 2.0 - 0.835}]
     } else {
-        set sign [expr {$i == 0 ? -1 : 1}]
-        set plate [expr {$cx + $sign * ($c1_half + 0.93)}]
-        set ring  [expr {$plate + $sign * $ring_mid}]
-        rect metal3 $plate [expr {$cy + 3.5}] $ring [expr {$cy + 4.5}]
-        set top_edge [expr {$i == 0 ? $cx - $c1_half - 0.535 : $cx + $c1_half - 0.925}]
-        rect metal4 $top_edge [expr {$cy - 0.3}] [expr {$ring + $sign * 0.2}] [expr {$cy + 0.3}]
-        via3 $ring $cy
+        set y [expr {$::gap_top + $w / 2.0 + 1.31}]
+        set corner [expr {$x - [mos_width p $l $nf] / 2.0 + 0.5}]
+        vwire m1 $corner [expr {$y + $w / 2.0 + 0.835}] $::y_load_ring 0.115
     }
-}
-for {set i 0} {$i < 4} {incr i} {
-    for {set j 0} {$j < 4} {incr j} {
-        if {$i >= 1 && $i <= 2 && $j >= 1 && $j <= 2} continue
-        tie_dummy_cap $i $j
-    }
+    return [mos $name p $w $l $nf $x $y up gate]
 }
 
-# Top plates joined in the middle gap, bottom plates joined in m3
-set middle_gap [expr {($c1_cy(1) + $c1_cy(2)) / 2.0}]
-foreach i {1 2} {
-    rect metal4 [expr {$c1_cx($i) - 0.3}] [expr {$c1_cy(1) + $c1_half - 0.195}] \
-                [expr {$c1_cx($i) + 0.3}] [expr {$c1_cy(2) - $c1_half + 0.195}]
-    rect metal3 [expr {$c1_cx($i) - 9.0}] [expr {$c1_cy(1) + $c1_half}] \
-                [expr {$c1_cx($i) - 7.0}] [expr {$c1_cy(2) - $c1_half}]
-}
-rect metal4 [expr {$c1_cx(1) - 0.3}] [expr {$middle_gap - 0.3}] [expr {$c1_cx(2) + 0.3}] [expr {$middle_gap + 0.3}]
-foreach j {1 2} {
-    rect metal3 [expr {$c1_cx(1) + $c1_half}] [expr {$c1_cy($j) - 1.0}] [expr {$c1_cx(2) - $c1_half}] [expr {$c1_cy($j) + 1.0}]
-}
+# Boost amplifier, common gate device and their switches. The offsets put
+# the source cascode's middle strip over the common gate drain, clear of
+# the load, and each switch's drain under the net it parks.
+set x_input   [expr {$left_edge + [mos_width p 3 2] / 2.0}]
+set x_cascode [expr {$x_input + 6.475}]
+set x_fold    [expr {$x_cascode + 0.395}]
 
-# Virtual ground leaves between the centre columns, straight down to the
-# sink drains in the NMOS top channel
-set exit_x [expr {$c1_cx(1) + 18.19}]
-set exit_y [expr {$plate_bottom - $ring_out - 1.0}]
-rect metal4 [expr {$exit_x - 0.3}] [expr {$exit_y - 0.2}] [expr {$exit_x + 0.3}] [expr {$middle_gap + 0.3}]
-via3 $exit_x $exit_y
-rect metal3 [expr {$exit_x - 0.2}] [expr {$exit_y - 0.8}] [expr {$exit_x + 0.2}] $exit_y
-set spot [drop virtual_ground $exit_x [expr {$exit_y - 0.6}]]
-rect metal3 $exit_x [expr {$exit_y - 0.8}] $spot [expr {$exit_y - 0.4}]
+set input [small_n XINPUT 1.5 0.5 2 $x_input down raised]
+gate_stub $input CN3 virtual_ground
+tie_ring_li $input 0
+tie_ring_li $input 2
+set cascode [small_n XCASCODE 1.5 0.5 1 $x_cascode up raised]
+strip_stub $cascode 0 CN3 virtual_ground
+set off_cascode [small_n XOFF_CASCODE 0.42 0.5 1 [expr {$x_input + 3.685}] down raised]
+gate_stub $off_cascode CN3 ENB_H
+tie_ring_li $off_cascode 0
+set off_fold [small_n XOFF_FOLD 0.42 0.5 1 [expr {$x_cascode + 3.58}] down raised]
+gate_stub $off_fold CN3 ENB_H
+tie_ring_li $off_fold 0
 
-# Ring to GND of bus A at its lower left corner
-set ground_x [expr {$plate_left - 2.0}]
-via2 $ground_x [expr {$plate_bottom - 2.0}]
-rect metal2 [expr {$ground_x - 0.16}] [expr {$plate_bottom - 2.0}] [expr {$ground_x + 0.16}] $bus(A,GND)
-via2 $ground_x $bus(A,GND)
-bus_point A GND $ground_x
+set load [small_p XLOAD 1.8 3 2 $x_input bottom]
+set source_cascode [small_p XSOURCE_CASCODE 5 1 2 $x_fold bottom]
+set fold [small_p XFOLD 5 0.5 1 [expr {$x_fold + 3.975}] bottom]
+set x_fold_strip [lindex [dict get $fold strips] 0]
+
+# gain: input and load middle strips, and the resistor's near head
+place XPROBE res_high_po_0p35 {l 1 guard 0} [expr {$x_input + 3.925}] $y_probe 1
+rect m1 [expr {$x_input - 0.07}] [expr {[dict get $input free_edge] - 0.2}] \
+        [expr {$x_input + 0.07}] [expr {[dict get $load free_edge] + 0.2}]
+hwire m1 $x_input [expr {$x_input + 1.375}] $y_probe 0.07
+
+# cascode_gate: far head down to the common gate device, across to its switch
+set x_off_cascode [lindex [dict get $off_cascode strips] 1]
+vwire m1 $x_cascode [dict get $cascode gate_y] $y_probe 0.07
+hwire m1 $x_off_cascode [expr {$x_input + 4.4}] $y_probe 0.07
+rect m1 [expr {$x_off_cascode - 0.07}] [expr {[dict get $off_cascode free_edge] - 0.2}] \
+        [expr {$x_off_cascode + 0.07}] [expr {$y_probe + 0.07}]
+
+# fold: common gate drain up to the source cascode's middle strip, along
+# the strip ends to the fold device, and down to its switch
+set y_fold [dict get $source_cascode strip_via]
+via1 $x_fold [expr {[dict get $cascode gate_edge] - 0.16}]
+via1 $x_fold $y_fold
+vwire m2 $x_fold [expr {[dict get $cascode gate_edge] - 0.16}] $y_fold
+hwire m2 $x_fold $x_fold_strip $y_fold
+via1 $x_fold_strip $y_fold
+rect m1 [expr {$x_fold_strip - 0.115}] [expr {[dict get $off_fold free_edge] - 0.2}] \
+        [expr {$x_fold_strip + 0.115}] [expr {[dict get $fold free_edge] + 0.2}]
+
+# FB leaves on metal 3 over the boost amplifier
+set x_fb_strip [lindex [dict get $fold strips] 1]
+via1 $x_fb_strip $y_fold
+vwire m2 $x_fb_strip $y_fb $y_fold
+via2 $x_fb_strip $y_fb
+set fb_m3_end $x_fb_strip
 
 # ----------------------------------------------------------------------
-# Bus tracks and spines
+# Small PMOS row: load diode, enable switch, start-up trickle, bias diode
 # ----------------------------------------------------------------------
-foreach key [array names bus] {
+set cp0_base [expr {$y_load_ring + 0.475}]
+set y [channel CP0 {GND EN_H IB_GMZ cascode_bias load_bias source_top source_level1 diode_level1} $cp0_base]
+
+gate_stub $load CP0 load_bias
+tie_ring_li $load 0
+tie_ring_li $load 2
+gate_stub $source_cascode CP0 cascode_bias
+foreach index {0 2} {
+    set x [lindex [dict get $source_cascode strips] $index]
+    stub $x [expr {[dict get $source_cascode gate_edge] - 0.16}] CP0 source_top
+}
+gate_stub $fold CP0 GND
+
+set x [expr {$x_fold + 3.975 + 1.54 + 1.0}]
+set load_diode [small_p XLOAD_DIODE 0.42 8 1 [expr {$x + [mos_width p 8 1] / 2.0}]]
+gate_bar $load_diode
+tie_gate $load_diode 0
+tie_ring_li $load_diode 1
+gate_stub $load_diode CP0 load_bias
+set x [expr {$x + [mos_width p 8 1] + 1.0}]
+
+# The enable switch takes L 1, so its gate and drain reach the same channel
+set off_diode [small_p XOFF_DIODE 0.42 1 1 [expr {$x + [mos_width p 1 1] / 2.0}]]
+gate_stub $off_diode CP0 EN_H
+stub [lindex [dict get $off_diode strips] 0] [expr {[dict get $off_diode gate_edge] - 0.16}] CP0 IB_GMZ
+tie_ring_li $off_diode 1
+set x [expr {$x + [mos_width p 1 1] + 1.0}]
+
+set start_source [small_p XSTART_SOURCE 1.25 20 2 [expr {$x + [mos_width p 20 2] / 2.0}]]
+gate_stub $start_source CP0 IB_GMZ
+tie_ring_li $start_source 2
+set x [expr {$x + [mos_width p 20 2] + 1.0}]
+
+set bias_diode [small_p XBIAS_DIODE 0.42 20 2 [expr {$x + [mos_width p 20 2] / 2.0}]]
+gate_bar $bias_diode
+tie_gate $bias_diode 0
+tie_ring_li $bias_diode 2
+gate_stub $bias_diode CP0 cascode_bias
+
+# Reference cascode under the middle of the array, next to the reference
+# unit, so ref_top stays short and among VIN-referred nets
+set ref_cascode [small_p XREF_CASCODE 1 1 1 [expr {$row_centre + 10.145 - 0.645}]]
+gate_stub $ref_cascode CP0 cascode_bias
+set small_p_right [expr {$row_centre + 10.145 + 1.8}]
+
+# ----------------------------------------------------------------------
+# Small NMOS row: switches and start-up, their drains down to the channel
+# ----------------------------------------------------------------------
+# Switches of L 1 take their gate and drain stubs side by side
+set x [expr {$x_cascode + 3.58 + 1.395 + 0.2}]
+foreach {name gate drain} {
+    XOFF_GROUND ENB_H virtual_ground
+    XOFF_NBIAS  ENB_H nbias
+    XOFF_START  ENB_H start_sense
+} {
+    set x [expr {$x + [mos_width n 1 1] / 2.0 + 0.5}]
+    set device [small_n $name 0.42 1 1 $x down]
+    gate_stub $device CN3 $gate
+    stub [lindex [dict get $device strips] 1] [expr {[dict get $device gate_edge] + 0.16}] CN3 $drain
+    tie_ring_li $device 0
+    set x [expr {$x + [mos_width n 1 1] / 2.0}]
+}
+
+# Start-up sense and pull-down under the PMOS drains they meet
+set x_trickle [lindex [dict get $start_source strips] 0]
+set start_sense [small_n XSTART_SENSE 3 8 1 [expr {$x_trickle + 4.145}] down]
+gate_stub $start_sense CN3 nbias
+stub $x_trickle [expr {[dict get $start_sense gate_edge] + 0.16}] CN3 start_sense
+tie_ring_li $start_sense 1
+set x_bias_drain [lindex [dict get $bias_diode strips] 0]
+set start [small_n XSTART 0.42 1 1 [expr {$x_bias_drain + 0.645}] down]
+gate_stub $start CN3 start_sense
+tie_ring_li $start 1
+foreach {upper lower x} [list $start_source $start_sense $x_trickle $bias_diode $start $x_bias_drain] {
+    rect m1 [expr {$x - 0.115}] [expr {[dict get $lower free_edge] - 0.2}] \
+            [expr {$x + 0.115}] [expr {[dict get $upper free_edge] + 0.2}]
+}
+set small_right [expr {$x_bias_drain + 2.0}]
+
+# nbias from the reference cascode down to its channel
+set x [lindex [dict get $ref_cascode strips] 0]
+stub $x [dict get $ref_cascode strip_via] CN3 nbias
+
+# ----------------------------------------------------------------------
+# PMOS mirrors: reference unit in the middle of the array
+# ----------------------------------------------------------------------
+set p1_y [expr {$y + [mos_height p 2.5] / 2.0}]
+set y [channel CP1 {IB_GMZ ref_top source_level1 source_top} [expr {$y + [mos_height p 2.5]}]]
+set p2_y [expr {$y + [mos_height p 2.5] / 2.0}]
+set y [channel CP2 {IB_GMZ diode_level1 source_level1 source_top} [expr {$y + [mos_height p 2.5]}]]
+set p3_y [expr {$y + [mos_height p 2.5] / 2.0}]
+set y [channel CP3 {IB_GMZ} [expr {$y + [mos_height p 2.5]}]]
+
+set ring(p1) [mirror_row p {X S D S D S X} $p1_y up CP0 CP1 2.5]
+set ring(p2) [mirror_row p {X S S E S S X} $p2_y up CP1 CP2 2.5]
+set ring(p3) [mirror_row p {X S D S D S X} $p3_y up CP2 CP3 2.5]
+
+# ref_top crosses the first row over the free finger of its middle unit
+set x [expr {$row_centre + 10.145}]
+via1 $x $lane(CP1,ref_top)
+land CP1 ref_top $x
+set ref_top_foot [expr {[dict get $ref_cascode gate_edge] - 0.16}]
+via1 $x $ref_top_foot
+vwire m2 $x $ref_top_foot $lane(CP1,ref_top)
+
+# ----------------------------------------------------------------------
+# Filters right of the small rows
+# ----------------------------------------------------------------------
+# MIM capacitor with both plates brought out on metal 3 pads below or
+# above it; returns the pad points of the top and bottom plates
+proc mim {name w l x y {pad_side -1}} {
+    place $name cap_mim_m3_1 "w $w l $l wmax 45 lmax 45" $x $y
+    set centre_x [expr {$x - 0.73}]
+    set s $pad_side
+    set bottom [expr {$y + $s * ($l / 2.0 + 0.2)}]
+    # Top plate: metal 4 tab past the edge to a metal 3 island
+    # (metal 3 of the top plate keeps 1.34 um from the capacitor)
+    set tab_x [expr {$centre_x + $w / 4.0}]
+    rect m4 [expr {$tab_x - 0.35}] [expr {$bottom + $s * 2.3}] [expr {$tab_x + 0.35}] [expr {$bottom - $s * 0.6}]
+    via3 $tab_x [expr {$bottom + $s * 1.95}]
+    # Bottom plate: metal 3 tab
+    set bottom_x [expr {$centre_x - $w / 4.0}]
+    rect m3 [expr {$bottom_x - 0.35}] [expr {$bottom + $s * 2.3}] [expr {$bottom_x + 0.35}] $bottom
+    return [list $tab_x [expr {$bottom + $s * 1.95}] $bottom_x [expr {$bottom + $s * 1.95}]]
+}
+
+set x [expr {$small_p_right + 2.0}]
+
+# Filter resistor: twenty legs of 10.05 um, which Magic extracts as 199.3 um
+set filter_r_y [expr {$small_ring + 6.4}]
+place XFILTER_R res_high_po_0p35 {l 10.05 nx 20 snake 1 guard 0} [expr {$x + 8.3}] $filter_r_y
+set filter_r_ends [list [expr {$x + 8.3 - 7.885}] [expr {$x + 8.3 + 7.885}]]
+set filter_r_foot [expr {$filter_r_y - 4.0}]
+set x [expr {$x + 19.0}]
+set filter_y [expr {$small_ring + 8.2}]
+set filter_c    [mim XFILTER_C    24   10.67 [expr {$x + 13.0}] $filter_y]
+set x [expr {$x + 29.0}]
+set filter_y [expr {$small_ring + 6.0}]
+set bias_filter [mim XBIAS_FILTER 10   10    [expr {$x + 6.0}]  $filter_y 1]
+set x [expr {$x + 15.0}]
+set load_filter [mim XLOAD_FILTER 44   11    [expr {$x + 23.0}] $filter_y 1]
+
+# Filter terminals
+lassign $filter_c top_x top_y bottom_x bottom_y
+via2 $top_x $top_y
+stub_from_m2 $top_x $top_y CN3 nbias_quiet
+via2 $bottom_x $bottom_y
+via1 $bottom_x $small_ring
+vwire m2 $bottom_x $bottom_y $small_ring
+foreach {filter top_net} [list $bias_filter cascode_bias $load_filter load_bias] {
+    lassign $filter top_x top_y bottom_x bottom_y
+    via2 $top_x $top_y
+    stub_from_m2 $top_x $top_y CP0 $top_net
+    via2 $bottom_x $bottom_y
+    via1 $bottom_x $y_load_ring
+    vwire m2 $bottom_x $bottom_y $y_load_ring
+}
+foreach x $filter_r_ends net {nbias nbias_quiet} {
+    rect mcon [expr {$x - 0.085}] [expr {$filter_r_foot - 0.085}] [expr {$x + 0.085}] [expr {$filter_r_foot + 0.085}]
+    pad m1 $x $filter_r_foot 0.16
+    pad li $x $filter_r_foot 0.175
+    stub $x $filter_r_foot CN3 $net
+}
+
+# ----------------------------------------------------------------------
+# Spines beside the rows, nearest first
+# ----------------------------------------------------------------------
+# VIN-referred nets keep to the right spines' inner side and GND-referred
+# ones to the outer side, with the GND spine between them.
+set spine_gap 0.7
+set left_spines  {virtual_ground FB GND load_bias}
+set right_spines {VIN IB_GMZ source_top source_level1 diode_level1 cascode_bias GND
+                  nbias nbias_quiet ENB_H sink_level1}
+set index 0
+foreach net $left_spines {
+    set spine(left,$net) [expr {$left_edge - 0.85 - $index * $spine_gap}]
+    incr index
+}
+set index 0
+foreach net $right_spines {
+    set spine(right,$net) [expr {-$left_edge + 0.85 + $index * $spine_gap}]
+    incr index
+}
+
+
+# ----------------------------------------------------------------------
+# C1: four units in a square, their top plates joined in the middle,
+# in a ring of narrow dummy plates on GND. Each top plate is reached by
+# a strip over a fifth of its width: Magic counts metal 4 over the bottom
+# plate as wiring capacitance beside the device, about 90 fF a unit when
+# the whole plate is covered.
+# ----------------------------------------------------------------------
+set unit_x   33.86
+set unit_y   32.4
+set c1_right [expr {$spine(left,GND) - 1.0}]
+set c1_mid_x [expr {$c1_right - 38.97}]
+set c1_mid_y 38.75
+foreach {name column row} {XC1_0 -1 -1  XC1_1 1 -1  XC1_2 -1 1  XC1_3 1 1} {
+    set cx [expr {$c1_mid_x + $column * $unit_x / 2.0}]
+    place $name cap_mim_m3_1 {w 31.5 l 31.5 wmax 40 lmax 40 ccov 20} $cx [expr {$c1_mid_y + $row * $unit_y / 2.0}]
+    # Left units turned so their bottom plate contacts face outward
+    if {$column < 0} { select cell $name; sideways; select clear }
+}
+rect m4 [expr {$c1_mid_x - 18.0}] [expr {$c1_mid_y - 0.9}] [expr {$c1_mid_x + 18.0}] [expr {$c1_mid_y + 0.9}]
+rect m4 [expr {$c1_mid_x - 0.75}] 0.65 [expr {$c1_mid_x + 0.75}] $c1_mid_y
+rect m3 [expr {$c1_mid_x - $unit_x + 0.05}] [expr {$c1_mid_y - 0.5}] [expr {$c1_mid_x + $unit_x - 0.05}] [expr {$c1_mid_y + 0.5}]
+rect m3 [expr {$c1_mid_x - 0.5}] [expr {$c1_mid_y - $unit_y + 0.05}] [expr {$c1_mid_x + 0.5}] [expr {$c1_mid_y + $unit_y - 0.05}]
+
+# Dummy plates: metal 4 over each shorts its plates and joins it to the next
+proc dummy_plate {name w l x y} {
+    place $name cap_mim_m3_1 "w $w l $l wmax 80 lmax 80" $x $y
+    rect m4 [expr {$x - $w / 2.0 - 0.535}] [expr {$y - $l / 2.0 - 0.14}] [expr {$x + $w / 2.0 + 0.91}] [expr {$y + $l / 2.0 + 0.14}]
+}
+dummy_plate XC1_DUMMY_L 2 72.1 [expr {$c1_mid_x - 37.04}] $c1_mid_y
+dummy_plate XC1_DUMMY_R 2 72.1 [expr {$c1_mid_x + 37.04}] $c1_mid_y
+dummy_plate XC1_DUMMY_T 65.36 2 [expr {$c1_mid_x + 0.3}] [expr {$c1_mid_y + 35.05}]
+# The lower side is split where the virtual ground leaves
+dummy_plate XC1_DUMMY_BL 28.95 2 [expr {$c1_mid_x - 17.905}] [expr {$c1_mid_y - 35.05}]
+dummy_plate XC1_DUMMY_BR 29.55 2 [expr {$c1_mid_x + 18.205}] [expr {$c1_mid_y - 35.05}]
+foreach y_sign {-1 1} {
+    set corner_y [expr {$c1_mid_y + $y_sign * 35.05}]
+    rect m4 [expr {$c1_mid_x - 35.3}] [expr {$corner_y - 0.8}] [expr {$c1_mid_x - 32.7}] [expr {$corner_y + 0.8}]
+    rect m4 [expr {$c1_mid_x + 33.6}] [expr {$corner_y - 0.8}] [expr {$c1_mid_x + 35.7}] [expr {$corner_y + 0.8}]
+}
+
+# ----------------------------------------------------------------------
+# Lanes, spines and supply lines
+# ----------------------------------------------------------------------
+array set spine_side {virtual_ground left FB left load_bias left GND left}
+foreach net $right_spines { if {$net ne "GND"} { set spine_side($net) right } }
+
+proc spine_point {side net y} {
+    global spine_points
+    lappend spine_points($side,$net) $y
+}
+
+foreach key [array names lane_x] {
     lassign [split $key ,] name net
-    if {[info exists spine_x($net)]} {
-        via2 $spine_x($net) $bus($key)
-        bus_point $name $net $spine_x($net)
+    set xs $lane_x($key)
+    if {[info exists spine_side($net)]} {
+        set side $spine_side($net)
+        lappend xs $spine($side,$net)
+        via1 $spine($side,$net) $lane($key)
+        spine_point $side $net $lane($key)
     }
-    if {![info exists bus_span($key)]} continue
-    set left  [expr {[tcl::mathfunc::min {*}$bus_span($key)] - 0.2}]
-    set right [expr {max([tcl::mathfunc::max {*}$bus_span($key)] + 0.2, $left + 1.0)}]
-    rect metal3 $left [expr {$bus($key) - 0.2}] $right [expr {$bus($key) + 0.2}]
+    hwire m1 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $lane($key)
 }
 
-# Each spine runs between its lowest and highest connection
-array set p_track $p_tracks
-foreach net $spines {
-    set ys {}
-    foreach {key y} [concat [array get n_track] [array get p_track] [array get bus]] {
-        if {[lindex [split $key ,] 1] eq $net} { lappend ys $y }
+# GND rings of the NMOS rows and the small row, and the lane in CN1 that
+# keeps the VIN-referred drain lanes off the NMOS gate lanes, to both
+# GND spines
+foreach ring_y [list $ring(n1) $ring(n2) $ring(n3) $small_ring $lane(CN1,shield)] {
+    hwire m1 $spine(left,GND) $spine(right,GND) $ring_y 0.115
+    foreach side {left right} {
+        via1 $spine($side,GND) $ring_y
+        spine_point $side GND $ring_y
     }
-    if {$net eq "VIN"} { foreach level {1 2 3 4 5 6} { lappend ys [expr {$p_row_y($level) + $p_height / 2.0}] } }
-    set spine_low($net)  [tcl::mathfunc::min {*}$ys]
-    set spine_high($net) [tcl::mathfunc::max {*}$ys]
-    rect metal2 [expr {$spine_x($net) - 0.16}] [expr {$spine_low($net) - 0.2}] \
-                [expr {$spine_x($net) + 0.16}] [expr {$spine_high($net) + 0.2}]
 }
+
+# VIN rings of the PMOS rows and the small row
+foreach ring_y [list $ring(p1) $ring(p2) $ring(p3) $y_load_ring] {
+    hwire m1 $left_edge $spine(right,VIN) $ring_y 0.115
+    via1 $spine(right,VIN) $ring_y
+    spine_point right VIN $ring_y
+}
+
+# FB on metal 3 from the fold device
+hwire m3 $spine(left,FB) $fb_m3_end $y_fb
+via2 $spine(left,FB) $y_fb
+spine_point left FB $y_fb
+
+# Virtual ground from the middle of C1 to its spine on metal 3
+via3 $c1_mid_x 1.0
+hwire m3 $c1_mid_x $spine(left,virtual_ground) 1.0
+via2 $spine(left,virtual_ground) 1.0
+spine_point left virtual_ground 1.0
+
+# Dummy ring to the GND spine
+set jumper_y [expr {$c1_mid_y + 10.0}]
+rect m3 [expr {$c1_right - 1.5}] [expr {$jumper_y - 0.3}] [expr {$spine(left,GND) + 0.2}] [expr {$jumper_y + 0.3}]
+via2 $spine(left,GND) $jumper_y
+spine_point left GND $jumper_y
+
+foreach key [array names spine_points] {
+    lassign [split $key ,] side net
+    set ys $spine_points($key)
+    vwire m2 $spine($side,$net) [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
+}
+
+# ----------------------------------------------------------------------
+# One n-well under every PMOS row and the channels between them
+# ----------------------------------------------------------------------
+rect nwell $left_edge $gap_top $small_p_right $cp0_base
+rect nwell $left_edge [expr {$cp0_base - 0.1}] [expr {-$left_edge}] [expr {$p3_y + 2.56}]
 
 # ----------------------------------------------------------------------
 # Ports and probed nets
 # ----------------------------------------------------------------------
-proc port {name layer x y} {
-    box [grid [expr {$x - 0.1}]]um [grid [expr {$y - 0.1}]]um [grid [expr {$x + 0.1}]]um [grid [expr {$y + 0.1}]]um
+proc pin {name layer x y index} {
+    box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
     label $name c $layer
+    if {$index > 0} { port make $index }
 }
-foreach net {VIN GND IB_GMZ} { port $net metal2 $spine_x($net) $spine_high($net) }
-port FB   metal1 2.0 $n_track(0,FB)
-port VOUT metal3 [expr {($c1_cx(1) + $c1_cx(2)) / 2.0}] $c1_cy(1)
-foreach net {EN_H ENB_H cascode_gate} {
-    port $net metal3 [tcl::mathfunc::min {*}$bus_span(A,$net)] $bus(A,$net)
+
+proc spine_end {side net} {
+    return [tcl::mathfunc::max {*}$::spine_points($side,$net)]
 }
-port gain metal3 [tcl::mathfunc::min {*}$bus_span(B,gain)] $bus(B,gain)
+pin VIN    m2 $spine(right,VIN)   [spine_end right VIN]   1
+pin GND    m2 $spine(left,GND)    [spine_end left GND]    2
+pin VOUT   m3 [expr {$c1_mid_x + 10.0}] [expr {$c1_mid_y + 10.0}] 3
+pin FB     m2 $spine(left,FB)     [spine_end left FB]     4
+pin IB_GMZ m2 $spine(right,IB_GMZ) [spine_end right IB_GMZ] 5
+pin EN_H   m1 [tcl::mathfunc::min {*}$lane_x(CP0,EN_H)] $lane(CP0,EN_H) 6
+pin ENB_H  m2 $spine(right,ENB_H) [spine_end right ENB_H] 7
+pin gain         m1 $x_input [expr {$y_probe - 1.0}] 0
+pin cascode_gate m1 [expr {$x_off_cascode + 0.15}] $y_probe 0
 
 select top cell
 puts [format "nv_gmz: %.2f x %.2f um" [expr {[box width] * 0.005}] [expr {[box height] * 0.005}]]

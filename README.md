@@ -15,17 +15,18 @@ zero near 200 kHz stands wherever the output capacitor's ESR zero falls (Chava a
 ## 1. Block Diagram
 
 The diagram shows the signal path and the control path. Every analog block is a leaf cell in
-cells/, and cells/navela_ldo.spice assembles them.
+cells/, and cells/navela_ldo.spice assembles them. The error amplifier nv_ea and the Gm(s) cell
+nv_gmz are drawn in Magic, and every bench simulates their extracted netlists.
 
 ```
  VLOGIC ─┬───────────────────────────────────────┐
- CLK ────┤ nv_seq   EN sync, 5-cycle bias wait,  │── bias_en, ss_rel ──> nv_ls ──> VIN domain
+ CLK ────┤ nv_seq   EN sync, 10-cycle bias wait, │── bias_en, ss_rel ──> nv_ls ──> VIN domain
  EN ─────┤          soft-start release,          │<── pg_cmp ── nv_pg <── PGTAP, VREF
  PG <────┤          8-cycle power-good filter    │
          └───────────────────────────────────────┘
  VIN ─── nv_bias   beta multiplier with start-up ──> IB_EA, IB_GMZ, IB_PG, IB_SS
  VREF ── nv_ref    1:1 res_high_po divider ──> VREFH (0.6 V)
-         nv_ss     I_ss into C_ss ──> VSS (tracks FB until ss_rel)
+         nv_ss     I_ss = VREF/R/40 into C_ss ──> VSS (tracks FB until ss_rel, runs once the pass conducts)
  VREFH, VSS ──> nv_ea (lower reference wins)    FB ──> nv_ea
          nv_ea     two-stage Miller amplifier ── GATE ──> nv_pass ── VOUT ──> C_out, ESR, load
          nv_div    VOUT ─ R_A ─ PGTAP ─ R_B ─ FB ─ R_C ─ GND   (147 equal units)
