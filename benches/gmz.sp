@@ -138,13 +138,17 @@ let over_limit = ifb_abs gt 80
 let vout_quiet_v = vecmax(v(vout)*over_limit)
 print ifb_max_na ifb_at_0v6_na ifb_at_1v2_na vout_quiet_v
 
-* Start from rest: supply current within 10% of its settled value
-tran 0.1u 150u
+* Start from rest: supply current within 10% of its settled value. Take the last time it stands
+* outside, because a spike 2 us after enable crosses 90% long before the cell has settled.
+tran 0.1u 200u
 let istep_ua = i(vmeas_step)*1e6
-meas tran istep_final avg istep_ua from=140u to=150u
-let istep_90 = 0.9*istep_final
-meas tran t_started when istep_ua=$&istep_90 rise=1 from=10u
-let gmz_start_us = (t_started - 10u)*1e6
+meas tran istep_final avg istep_ua from=190u to=200u
+let outside = abs(istep_ua - istep_final) gt 0.1*abs(istep_final)
+let t_outside = vecmax(time*outside)
+let gmz_start_us = 1000
+if (t_outside > 10u) & (t_outside < 189u)
+  let gmz_start_us = (t_outside - 10u)*1e6
+end
 echo "gmz_start_us = $&gmz_start_us"
 .endc
 .end
