@@ -140,6 +140,9 @@ print ifb_max_na ifb_at_0v6_na ifb_at_1v2_na vout_quiet_v
 
 * Start from rest: supply current within 10% of its settled value. Take the last time it stands
 * outside, because a spike 2 us after enable crosses 90% long before the cell has settled.
+* Integrate with gear, because under the trapezoidal rule the current rang by 10% from step to
+* step for the rest of the run at ff_hot.
+option method=gear
 tran 0.1u 200u
 let istep_ua = i(vmeas_step)*1e6
 meas tran istep_final avg istep_ua from=190u to=200u

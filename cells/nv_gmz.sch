@@ -22,6 +22,10 @@ T {nbias and cascode_bias each need the
 other, so both can rest at zero current.
 Pull cascode_bias down while nbias is
 dead.} -600 640 0 0 0.25 0.25 {}
+T {Kick nbias while it is dead, and hold the
+boost amplifier's load on meanwhile, so the
+fold source charges C1 while the mirrors
+wake. Both stop once the sense trips.} -600 -300 0 0 0.25 0.25 {}
 T {Filter the FB sink's bias. At low VOUT
 that sink runs in triode, and its gate to
 drain capacitance would put the FB signal
@@ -133,6 +137,32 @@ C {lab_pin.sym} -430 210 0 0 {name=l16 lab=GND}
 T {pulls the cascode
 gates down while
 nbias is dead} -410 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_g5v0d10v5.sym} -450 -600 0 0 {name=KICK_SOURCE W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=VIN model=pfet_g5v0d10v5 spiceprefix=X}
+N -430 -630 -430 -650 {lab=VIN}
+C {lab_pin.sym} -430 -650 0 0 {name=l50 lab=VIN}
+C {lab_pin.sym} -470 -600 0 0 {name=l51 lab=IB_GMZ}
+N -430 -570 -430 -430 {lab=kick}
+C {lab_wire.sym} -430 -500 0 1 {name=l52 lab=kick}
+T {about 1.3 uA, short L
+as its current need
+not match; lifts nbias
+to 0.8 V in 2.5 us} -290 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} -450 -400 0 0 {name=KICK W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=GND model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} -470 -400 0 0 {name=l53 lab=start_sense}
+N -430 -370 -430 -350 {lab=nbias}
+C {lab_pin.sym} -430 -350 0 0 {name=l54 lab=nbias}
+T {passes the kick
+while nbias is dead} -290 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} -450 -150 0 0 {name=START_LOAD W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=GND model=nfet_g5v0d10v5 spiceprefix=X}
+N -470 -150 -630 -150 {lab=start_sense}
+N -430 -180 -430 -200 {lab=load_bias}
+C {lab_pin.sym} -430 -200 0 0 {name=l55 lab=load_bias}
+N -430 -120 -430 -100 {lab=GND}
+C {lab_pin.sym} -430 -100 0 0 {name=l56 lab=GND}
+T {pulls the load gate
+down while nbias is
+dead, so the boost
+loop charges C1 early} -290 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet3_g5v0d10v5.sym} -100 -840 0 0 {name=BIAS_DIODE2 W=0.42 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=VIN model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet3_g5v0d10v5.sym} -100 -760 0 0 {name=BIAS_DIODE1 W=0.42 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=VIN model=pfet_g5v0d10v5 spiceprefix=X}
 N -80 -870 -80 -900 {lab=VIN}

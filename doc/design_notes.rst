@@ -284,6 +284,29 @@ the lag at 7 MHz reads 32.7 degrees at ff_hot. The DC current into FB spreads by
 sigma on the extracted cell, against 16 nA on the schematic, and stays within 80 nA in every
 sample run.
 
+1.25 Gm(s) cell start-up after the redraw
+-----------------------------------------
+
+The Gm(s) start-up figure took the first moment the supply current rose through 90% of its
+settled value, and a spike 2 us after the enable crossed it long before the cell settled. Taken
+as the last moment outside 10% of the settled value, it read 41.7 us at tt, 49.6 us at ss_cold and
+33.3 us at ff_hot on the extracted cell, against the 40 us of row gmz_start. The NMOS bias node,
+about 6 pF of mirror gates, was charged by the reference unit's 0.25 uA alone and took 25 us to
+reach its level at ss_cold. The boost amplifier's load bias follows that node through its 1 pF
+filter, so the amplifier took over only then, and the virtual ground charged C1 by the 0.5 uA
+left between the fold source and the sinks. A PMOS of W = 1 and L = 4 on the bias gate now feeds
+about 1.3 uA into the bias node through a switch on the start-up sense node, and a second switch
+on that node pulls the load bias to GND. With the load fully on, the amplifier turns the common
+gate device on at once, and the fold source charges C1 while the mirrors wake instead of flowing
+into FB. Both switches turn off once the sense device takes the trickle, and they leak 13 pA or
+less at every corner. A separate kick into the virtual ground, tried on the schematic, still
+waited for the load bias and gave 20 to 26 us. The cell now settles in 14.3, 11.6 and 15.3 us at
+tt, ss_cold and ff_hot, in at most 16.1 us over ten mismatch samples at each corner, and in 14.1
+to 16.2 us at three crossings. It draws up to 55 uA for about a microsecond while the load is
+held on. The AC figures and the boost loop's margin are unchanged, because gain and cascode_gate
+keep their wiring. The start run now integrates with gear: under the trapezoidal rule the supply
+current rang by 10% from step to step at ff_hot on the schematic, which read 77.8 us.
+
 2. Run Times
 ============
 

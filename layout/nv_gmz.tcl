@@ -364,7 +364,8 @@ via2 $x_fb_strip $y_fb
 set fb_m3_end $x_fb_strip
 
 # ----------------------------------------------------------------------
-# Small PMOS row: load diode, enable switch, start-up trickle, bias diode
+# Small PMOS row: load diode, enable switch, start-up trickle, bias diode,
+# kick source
 # ----------------------------------------------------------------------
 set cp0_base [expr {$y_load_ring + 0.475}]
 set y [channel CP0 {GND EN_H IB_GMZ cascode_bias load_bias source_top source_level1 diode_level1} $cp0_base]
@@ -404,6 +405,11 @@ gate_bar $bias_diode
 tie_gate $bias_diode 0
 tie_ring_li $bias_diode 2
 gate_stub $bias_diode CP0 cascode_bias
+set x [expr {$x + [mos_width p 20 2] + 1.0}]
+
+set kick_source [small_p XKICK_SOURCE 1 4 1 [expr {$x + [mos_width p 4 1] / 2.0}]]
+gate_stub $kick_source CP0 IB_GMZ
+tie_ring_li $kick_source 1
 
 # Reference cascode under the middle of the array, next to the reference
 # unit, so ref_top stays short and among VIN-referred nets
@@ -439,7 +445,21 @@ set x_bias_drain [lindex [dict get $bias_diode strips] 0]
 set start [small_n XSTART 0.42 1 1 [expr {$x_bias_drain + 0.645}] down]
 gate_stub $start CN3 start_sense
 tie_ring_li $start 1
-foreach {upper lower x} [list $start_source $start_sense $x_trickle $bias_diode $start $x_bias_drain] {
+
+# Kick switch under the kick source's drain, its source down to nbias
+set x_kick [lindex [dict get $kick_source strips] 0]
+set kick [small_n XKICK 0.42 1 1 [expr {$x_kick + 0.645}] down]
+gate_stub $kick CN3 start_sense
+stub [lindex [dict get $kick strips] 1] [expr {[dict get $kick gate_edge] + 0.16}] CN3 nbias
+
+# Load pull-down right of the kick source, its drain up to the load_bias lane
+set start_load [small_n XSTART_LOAD 0.42 1 1 [expr {$x_kick + 8.535}] down]
+gate_stub $start_load CN3 start_sense
+strip_stub $start_load 0 CP0 load_bias
+tie_ring_li $start_load 1
+
+foreach {upper lower x} [list $start_source $start_sense $x_trickle $bias_diode $start $x_bias_drain \
+                             $kick_source $kick $x_kick] {
     rect m1 [expr {$x - 0.115}] [expr {[dict get $lower free_edge] - 0.2}] \
             [expr {$x + 0.115}] [expr {[dict get $upper free_edge] + 0.2}]
 }

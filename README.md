@@ -35,38 +35,42 @@ nv_gmz are drawn in Magic, and every bench simulates their extracted netlists.
 
 ## 2. Results
 
-The table below gives the figures of the specification's rows on the schematic netlists with
-junction areas and estimated wire loads. Every figure comes from `signoff run
-signoff/navela.toml` at tt (3.0 V, 27 C), ss_cold (2.4 V, -20 C) and ff_hot (3.6 V, 85 C), except
-undershoot, which comes from `signoff sim signoff/navela.toml loadstep` at each corner after its
-bench was corrected. The worst value over the corners is shown, with the corner where it falls.
-Nothing is drawn or extracted yet, so no figure comes from a layout. The output error is
-untrimmed.
+The table below gives the figures of the specification's rows from `signoff run
+signoff/navela.toml` at tt (3.0 V, 27 C), ss_cold (2.4 V, -20 C) and ff_hot (3.6 V, 85 C). The
+error amplifier and the Gm(s) cell are simulated from their extracted layouts (Magic, C only) in
+every bench that holds them, and the other cells from their schematics with junction areas and
+estimated wire loads. The View column says which. The worst value over the corners is shown,
+with the corner where it falls. The output error is untrimmed.
 
-| Row                        | Limit       | Worst      | Where              | Bench      |
-|----------------------------|-------------|------------|--------------------|------------|
-| phase margin               | >= 45 deg   | 53.5 deg   | ss_cold            | stb        |
-| ground current             | <= 80 uA    | 54.4 uA    | tt                 | iq         |
-| dropout at 10 mA           | <= 250 mV   | 113 mV     | ss_cold            | dropout    |
-| undershoot, 50 uA to 10 mA | <= 60 mV    | 14.6 mV    | ff_hot             | loadstep   |
-| accuracy, 10 samples       | <= 3 %      | 1.52 %     | ff_hot, sample 9   | accuracy   |
-| wake-up time               | <= 1000 us  | 573 us     | ss_cold            | wake       |
-| wake-up error              | <= 2 %      | 0.59 %     | ss_cold            | wake       |
-| PSRR at 1 kHz, 2.4 V       | >= 45 dB    | 47.5 dB    | ff_hot             | psrr       |
-| power-down current         | <= 1 uA     | 0.133 uA   | ff_hot             | pd         |
-| PSRR at 100 kHz, 2.4 V     | >= 30 dB    | 27.9 dB    | ss_cold, missed    | psrr       |
-| whole cycle error          | <= 3 %      | 0.38 %     | tt                 | cycle      |
-| error after wake           | <= 3 %      | 0.78 %     | ss_cold            | wake       |
-| Gm(s) boost loop margin    | >= 45 deg   | 54.4 deg   | tt                 | aux        |
-| bias start-up time         | <= 40 us    | 2.74 us    | ss_cold            | bias       |
-| bias start-up current      | >= 0.25 uA  | 1.51 uA    | ss_cold            | bias       |
+| Row                        | Limit       | Worst      | Where              | Bench      | View               |
+|----------------------------|-------------|------------|--------------------|------------|--------------------|
+| phase margin               | >= 45 deg   | 51.6 deg   | ss_cold            | stb        | extracted core     |
+| ground current             | <= 80 uA    | 55.8 uA    | tt                 | iq         | extracted core     |
+| dropout at 10 mA           | <= 250 mV   | 110 mV     | ss_cold            | dropout    | extracted core     |
+| undershoot, 50 uA to 10 mA | <= 60 mV    | 15.3 mV    | ff_hot             | loadstep   | extracted core     |
+| accuracy, 10 samples       | <= 3 %      | 1.82 %     | ss_cold, sample 1  | accuracy   | extracted core     |
+| wake-up time               | <= 1000 us  | 753 us     | ss_cold            | wake       | extracted core     |
+| wake-up error              | <= 2 %      | 0.70 %     | ss_cold            | wake       | extracted core     |
+| PSRR at 1 kHz, 2.4 V       | >= 45 dB    | 50.0 dB    | ff_hot             | psrr       | extracted core     |
+| power-down current         | <= 1 uA     | 0.133 uA   | ff_hot             | pd         | extracted core     |
+| PSRR at 100 kHz, 2.4 V     | >= 30 dB    | 27.6 dB    | ss_cold, missed    | psrr       | extracted core     |
+| whole cycle error          | <= 3 %      | 0.42 %     | tt                 | cycle      | extracted core     |
+| error after wake           | <= 3 %      | 0.78 %     | ss_cold            | wake       | extracted core     |
+| Gm(s) boost loop margin    | >= 45 deg   | 50.0 deg   | tt                 | aux        | extracted nv_gmz   |
+| bias start-up time         | <= 40 us    | 2.83 us    | ss_cold            | bias       | schematic          |
+| bias start-up current      | >= 0.25 uA  | 1.49 uA    | ss_cold            | bias       | schematic          |
 
-PSRR at 100 kHz is a stretch row and is still missed at ss_cold and tt. The Miller capacitor of
-the error amplifier ties GATE to its first stage at that frequency, so GATE follows VIN only in
-part. The rows whose parts come later (the real-number model, the logic bench and reset test, and
-the OpenROAD flow of the sequencer) are listed in signoff/pending with the planted faults and
-the drawn cells. The peak input current during the wake is printed beside the wake rows
-(inrush_ma).
+PSRR at 100 kHz is a stretch row and is missed at ss_cold and tt. The Miller capacitor of the
+error amplifier ties GATE to its first stage at that frequency, so GATE follows VIN only in part,
+and the drawn amplifier's wiring across the Miller capacitor costs about 1 dB more. The project's
+own rows print beside these in the same run. Among them, the wake's peak input current is at
+most 17.8 mA (row wake_inrush, 25 mA), and the sequencer counts ten clock cycles from pg_cmp to
+PG at every corner and at 2.4 V, a 1.62 V logic rail and -20 C. The rows whose parts come later
+(the real-number model, the logic bench and reset test, and the OpenROAD flow of the sequencer)
+are listed in signoff/pending with their planted faults.
+
+The same benches were run once at five range crossings outside the three corners (`make
+crossings`). Their table is in doc/design_notes.rst.
 
 ## 3. Loop Gain With and Without Gm(s)
 
@@ -86,38 +90,64 @@ as an equivalent capacitance and its lag from an ideal capacitor.
 
 Both plots are drawn by tools/plots.py from the data files that those benches write.
 
-## 4. Use
+## 4. Drawn Cells
 
-Navela needs the tools of the chip machine image: ngspice, xschem, Yosys, Python 3 with pytest,
-the SKY130 kit under $PDK_ROOT, and `signoff`, the sign-off command that judges every row of
+The error amplifier and the Gm(s) cell are drawn by short Magic scripts in layout/ that place the
+kit's device generators and join them in straight metal. Their schematics in cells/ are drawn by
+hand and are the source of their netlists. Each cell has a sign-off configuration of kind analog,
+signoff/nv_ea.toml and signoff/nv_gmz.toml, which requires zero DRC errors in KLayout and in
+Magic, an LVS match, and one row of its own on the extracted cell at the three corners. The
+table gives their size from those runs.
+
+| Cell   | Size            | Area (signoff)  | Extracted MOS | Matching                                              |
+|--------|-----------------|-----------------|---------------|-------------------------------------------------------|
+| nv_ea  | 95.7 x 53.3 um  | 5,101 um2       | 81            | input row D A B S A B S S B A S B A D, NMOS mirror interleaved by fingers |
+| nv_gmz | 348.7 x 75.0 um | 26,167 um2      | 90            | C1 as four units in common centroid inside a dummy ring, mirror units interleaved around their references |
+
+![nv_ea layout](doc/nv_ea_layout.png)
+
+![nv_gmz layout](doc/nv_gmz_layout.png)
+
+The rest of the macro (pass device, divider, bias, soft-start, power-good, shifters and the
+sequencer) is not drawn yet, so the macro's area is not known.
+
+## 5. Use
+
+Navela needs the tools of the chip machine image: ngspice, xschem, Yosys, Magic, Netgen, KLayout,
+Python 3 with pytest, matplotlib and the klayout module, the SKY130 kit under $PDK_ROOT, and `signoff`, the sign-off command that judges every row of
 signoff/navela.toml. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF
 OPEN means that every failure is on the list in signoff/pending.
 
 Two commands set everything up on a fresh machine.
 
-| Command     | What it does                                                                    |
-|-------------|---------------------------------------------------------------------------------|
-| `make sim`  | builds the cells and the sequencer, then runs the whole regulator waking at tt  |
-| `make test` | builds everything, runs the script tests and `signoff run` on each configuration |
+| Command          | What it does                                                                         |
+|------------------|--------------------------------------------------------------------------------------|
+| `make sim`       | builds the cells, layouts and sequencer, then runs the whole regulator waking at tt   |
+| `make test`      | builds everything, runs the script tests and `signoff run` on each configuration      |
+| `make plots`     | redraws the plots of sections 3 and 4 from the loopgain and gmz benches and the layouts |
+| `make crossings` | runs each block's shortest bench and the wake at the five range crossings (about 30 minutes) |
 
-`make plots` redraws the two plots of section 3 from the loopgain and gmz benches at tt. The last
-line of `make test` counts the configurations whose verdict is SIGNOFF PASS or OPEN as passed, and
-the lines before it print the open items of signoff/pending.
+The last line of `make test` counts the configurations whose verdict is SIGNOFF PASS or OPEN as
+passed, and the lines before it print the open items of signoff/pending.
 
 EN must be low while VLOGIC ramps up.
 
-## 5. Files
+## 6. Files
 
 The sources are laid out as follows.
 
 | Path                  | Content                                                              |
 |-----------------------|----------------------------------------------------------------------|
-| cells/src/*.spice     | hand-written leaf cells, with the reason for each size               |
-| cells/*.sch, *.sym    | xschem views typed out by tools/schematic.py from cells/src           |
+| cells/src/*.spice     | hand-written leaf cells that stay schematic, with the reason for each size |
+| cells/*.sch, *.sym    | xschem views; nv_ea and nv_gmz drawn by hand, the others typed out by tools/schematic.py from cells/src |
 | cells/navela_ldo.spice| hand-written assembly of the leaf cells                              |
+| layout/*.tcl          | Magic scripts of the drawn cells nv_ea and nv_gmz                    |
 | rtl/nv_seq.sv         | wake-up sequencer                                                    |
 | mk/seq.mk             | Yosys synthesis to sky130_fd_sc_hd and conversion to kit SPICE cells |
+| mk/layout.mk          | Magic runs of the layout scripts into build/layout                   |
 | benches/*.sp          | ngspice benches, one per row                                         |
 | benches/*.inc         | cell list and the core less its Gm(s) cell, shared by the benches   |
-| signoff/              | sign-off configuration, locked limits and the pending list           |
+| signoff/              | sign-off configurations, locked limits and the pending list          |
+| crossings/            | configuration of the range crossings run by `make crossings`         |
+| tests/                | script tests; tests/cases holds their inputs and the planted faults  |
 | doc/                  | design review, design notes and plots                                |
