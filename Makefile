@@ -62,9 +62,10 @@ sim: all
 # Datasheet plots from the loop gain and Gm(s) benches at tt, and the drawn cells
 SIM_RUNS := $(BUILD)/signoff/navela.sim
 
+# A missed row does not stop the drawing; a run that wrote no data stops it in plots.py
 plots: all
-	signoff sim signoff/navela.toml loopgain --corner tt
-	signoff sim signoff/navela.toml gmz --corner tt
+	-signoff sim signoff/navela.toml loopgain --corner tt --samples 0
+	-signoff sim signoff/navela.toml gmz --corner tt --samples 0
 	$(PYTHON) tools/plots.py loop $(SIM_RUNS).loopgain/spec/loopgain/tt/loopgain.dat doc/loop_gain.png
 	$(PYTHON) tools/plots.py gmz $(SIM_RUNS).gmz/spec/gmz/tt/gmz_response.dat doc/gmz_response.png
 	$(foreach cell,$(DRAWN_CELLS),$(PYTHON) tools/layout_plot.py $(LAYOUT_BUILD)/$(cell).gds doc/$(cell)_layout.png --width 900;)

@@ -201,9 +201,12 @@ The soft-start cell now takes its current from VREF across a 1 Mohm res_high_po,
 pair and a PMOS output device with a 0.54 pF Miller capacitor, and divides it by 40. The ramp time
 then follows R C alone, and the spread between ss_cold and ff_hot fell to 1.5 to 1 in the soft-start
 bench. The ramp still passes the GATE-driven PMOS, with a tenth of the current led past it so
-that an amplifier offset in the off direction cannot hold the ramp. The whole wake now peaks at
-14.9 mA at tt, 13.7 mA at ss_cold and 19.9 mA at ff_hot (row wake_inrush, at most 25 mA), and
-power-good comes 583, 693 and 493 us after enable. The soft-start cell draws 1.5 uA more, and the
+that an amplifier offset in the off direction cannot hold the ramp. The whole wake then peaked at
+14.9 mA at tt, 13.7 mA at ss_cold and 19.9 mA at ff_hot (row wake_inrush, at most 25 mA). At the
+range crossings the fastest ramp, with low resistors and capacitors at -20 C, peaked at 23.9 mA,
+so the reference resistor went from 1 to 1.125 Mohm. With that, the longer BIAS of note 1.22 and
+the drawn core, the whole wake peaks at 13.3, 12.4 and 17.8 mA at tt, ss_cold and ff_hot, and
+power-good comes 683, 753 and 583 us after enable. The soft-start cell draws 1.5 uA more, and the
 ground current at tt is 55.8 uA.
 
 1.20 Dropout run without a 1% point
@@ -310,20 +313,70 @@ current rang by 10% from step to step at ff_hot on the schematic, which read 77.
 2. Run Times
 ============
 
-The whole-circuit runs were timed in `signoff run signoff/navela.toml` on the schematic netlists,
-one ngspice thread a run, with eight runs at a time on this machine. The table gives the wall time
-of each, from the creation of its deck to the last line of its log.
+The whole-circuit runs were timed in one `signoff run signoff/navela.toml` with the extracted
+nv_ea and the lean nv_gmz of note 1.24 (before the start-up kick of note 1.25), one ngspice
+thread a run, with eight runs at a time on this machine and a second worker's runs beside them.
+The table gives the wall time of each, from the creation of its deck to the last line of its
+log.
 
 ============  ========  ============  =====================
 Run           Corner    Wall time     Simulated time
 ============  ========  ============  =====================
-wake          tt        17.4 min      1200 us
-wake          ss_cold   17.6 min      1200 us
-wake          ff_hot    16.8 min      1200 us
-cycle         tt        20.9 min      1400 us
-whole run     all       24.2 min      every bench
+wake          tt        12.6 min      1200 us
+wake          ss_cold   11.7 min      1200 us
+wake          ff_hot    11.8 min      1200 us
+cycle         tt        15.5 min      1510 us
+supplies      each      7.0 min
+seq           each      3.4 min       720 us
+whole run     all       17.8 min      every bench
 ============  ========  ============  =====================
 
-The cycle run was 24 minutes with 1750 us simulated and the whole run 28.9 minutes, so the cycle
-now steps its load at 600 us and re-enables at 1050 us. Both the wake and cycle runs take a 0.2 us
-maximum step, which the kit flops need (note 1.11).
+With the first drawn nv_gmz of 523 extracted MOS a wake run took 20 minutes and the cycle 29.
+The wake and cycle runs take a 0.2 us maximum step. With gear integration the sequencer bench
+gave the same sequence at 0.5, 1 and 2 us maximum steps in the same time, because the solver
+steps finely through every clock edge whatever the cap, so the cap was left as it was.
+
+3. Range Crossings
+==================
+
+Each block's shortest bench and the wake were run once at five crossings that the three locked
+corners leave out, with `make crossings` (crossings/navela_crossings.toml, no mismatch samples),
+on the extracted amplifier and Gm(s) cell of commit 39ebf1f. The crossings are listed below.
+
+=================  =========  ======  ======  =======  ==========
+Crossing           Process    VIN     Temp    R and C  VLOGIC
+=================  =========  ======  ======  =======  ==========
+ss_hot             ss         2.4 V   85 C    high     1.62 V
+ff_low_hot         ff         2.4 V   85 C    low      1.62 V
+ff_low_cold        ff         2.4 V   -20 C   low      1.62 V
+ss_passive_low     ss         2.4 V   -20 C   low      1.62 V
+ff_passive_high    ff         3.6 V   85 C    high     1.98 V
+=================  =========  ======  ======  =======  ==========
+
+The table gives the main figures at each crossing. Every row of the specification holds there,
+and PSRR at 100 kHz, a stretch row, misses at three of them as it does at ss_cold.
+
+=========================  ========  ==========  ===========  ==============  ===============
+Figure                     ss_hot    ff_low_hot  ff_low_cold  ss_passive_low  ff_passive_high
+=========================  ========  ==========  ===========  ==============  ===============
+phase margin (deg)         61.1      57.6        51.8         51.8            62.1
+dropout (mV)               95.8      82.4        72.8         139.6           79.8
+undershoot (mV)            16.1      15.6        11.6         11.6            15.9
+wake-up time (us)          813       583         543          533             833
+wake-up error (%)          0.39      0.36        0.47         0.63            0.42
+wake inrush (mA)           10.2      17.2        20.4         21.1            10.4
+PSRR at 1 kHz (dB)         50.3      50.0        52.2         51.3            50.7
+PSRR at 100 kHz (dB)       28.3      30.9        31.3         30.0            28.9
+ground current (uA)        51.0      64.1        62.6         68.5            46.8
+boost loop margin (deg)    58.6      58.9        45.9         48.8            62.0
+Gm(s) lag at 7 MHz (deg)   41.3      35.4        20.4         22.6            40.2
+Gm(s) start-up (us)        10.8      13.5        9.4          10.5            9.3
+pg_cmp to PG (cycles)      10        10          10           10              10
+=========================  ========  ==========  ===========  ==============  ===============
+
+Two own rows miss or come close. The Gm(s) cell's lag at 7 MHz exceeds its 35 degree budget at
+the hot crossings (41.3 degrees at ss_hot), because its mirror pole falls to 15.9 MHz at 85 C and
+2.4 V. The loop's phase margin there stays at 57.6 degrees or more, so the budget of one 10 MHz
+pole is broken without the loop losing its margin. The case is kept as row gmz_phase_hot (2.4 V
+and 85 C at every corner) and listed in signoff/pending until the cell is mended. The boost loop
+keeps only 45.9 degrees at ff_low_cold against its 45 degree row.

@@ -62,7 +62,7 @@ def plot_loop(source, target):
     bottom.axhline(-180, color="grey", linewidth=0.6)
     bottom.set_ylabel("phase (deg)")
     bottom.set_xlabel("frequency (Hz)")
-    top.set_title("Loop gain at 10 mA, 1 uF, no ESR (schematic, tt)")
+    top.set_title("Loop gain at 10 mA, 1 uF, no ESR (extracted core, tt)")
     figure.tight_layout()
     figure.savefig(target, dpi=90)
 
@@ -75,7 +75,7 @@ def plot_gmz(source, target):
     bottom.semilogx(frequency, lag)
     bottom.set_ylabel("lag from ideal C (deg)")
     bottom.set_xlabel("frequency (Hz)")
-    top.set_title("Gm(s) cell transfer (schematic, tt)")
+    top.set_title("Gm(s) cell transfer (extracted cell, tt)")
     figure.tight_layout()
     figure.savefig(target, dpi=90)
 

@@ -75,16 +75,17 @@ crossings`). Their table is in doc/design_notes.rst.
 ## 3. Loop Gain With and Without Gm(s)
 
 The plot shows the loop gain at 10 mA into 1 uF with no ESR, the hardest case for a loop without
-an internal zero, from `signoff sim signoff/navela.toml loopgain --corner tt` on the schematic.
-With the Gm(s) cell the loop crosses 0 dB at 200 kHz with 59.1 degrees of phase margin. The
-same loop without the cell, its divider alone between VOUT and FB, crosses at 166 kHz with 16.9
-degrees. The cell's zero near 200 kHz lifts the phase by about 42 degrees at crossover, as in the
+an internal zero, from `signoff sim signoff/navela.toml loopgain --corner tt` with the extracted
+amplifier and Gm(s) cell. With the Gm(s) cell the loop crosses 0 dB at 189 kHz with 57.2 degrees
+of phase margin. The same loop without the cell, its divider alone between VOUT and FB, crosses
+at 159 kHz with 16.0 degrees. The cell's zero near 200 kHz lifts the phase by about 41 degrees at
+crossover, as in the
 reference paper's section 4.2, where the margin rose from -6.6 to 52 degrees.
 
 ![Loop gain at 10 mA](doc/loop_gain.png)
 
-The Gm(s) cell's own transfer, from `signoff sim signoff/navela.toml gmz --corner tt`, is drawn
-as an equivalent capacitance and its lag from an ideal capacitor.
+The Gm(s) cell's own transfer, from `signoff sim signoff/navela.toml gmz --corner tt` on the
+extracted cell, is drawn as an equivalent capacitance and its lag from an ideal capacitor.
 
 ![Gm(s) transfer](doc/gmz_response.png)
 
