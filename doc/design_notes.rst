@@ -303,12 +303,40 @@ on that node pulls the load bias to GND. With the load fully on, the amplifier t
 gate device on at once, and the fold source charges C1 while the mirrors wake instead of flowing
 into FB. Both switches turn off once the sense device takes the trickle, and they leak 13 pA or
 less at every corner. A separate kick into the virtual ground, tried on the schematic, still
-waited for the load bias and gave 20 to 26 us. The cell now settles in 14.3, 11.6 and 15.3 us at
-tt, ss_cold and ff_hot, in at most 16.1 us over ten mismatch samples at each corner, and in 14.1
-to 16.2 us at three crossings. It draws up to 55 uA for about a microsecond while the load is
-held on. The AC figures and the boost loop's margin are unchanged, because gain and cascode_gate
+waited for the load bias and gave 20 to 26 us. In the sign-off run of commit 3ab34ac, which
+integrates with gear, the extracted cell settles in 10.3, 11.3 and 12.5 us at tt, ss_cold and
+ff_hot, and in 9.3 to 13.5 us at the five crossings of section 3. Runs under the trapezoidal rule
+had read 14.3, 11.6 and 15.3 us, and at most 16.1 us over ten mismatch samples at each corner.
+It draws up to 55 uA for about a microsecond while the load is held on. The AC figures and the boost loop's margin are unchanged, because gain and cascode_gate
 keep their wiring. The start run now integrates with gear: under the trapezoidal rule the supply
 current rang by 10% from step to step at ff_hot on the schematic, which read 77.8 us.
+
+1.26 Gm(s) lag at 2.4 V and 85 C
+--------------------------------
+
+At 2.4 V and 85 C the extracted Gm(s) cell lags an ideal capacitor by 41.3 degrees at 7 MHz at
+ss and 37.9 at tt, against the 35 degrees of row gmz_phase_hot. The schematic cell reads 36.0 at
+ss there, so wiring adds about 5 degrees, spread over the virtual ground, gain, cascode gate and
+fold nodes with no one node above 2 degrees. Four changes were run on the gmz bench at ss, 2.4 V
+and 85 C, and at the other corners where they helped. The table lists them with the lag at that
+point.
+
+=====================================================  ===========  ==============================
+Change                                                 Lag (deg)    Cost
+=====================================================  ===========  ==============================
+fold device or source cascode W 5 to W 2               36.3, 35.2   none, no gain (schematic)
+boost amplifier load W 3.6 to 5.4 and 7.2              35.7, 36.1   1 to 1.5 uA, no gain (schematic)
+cell bias 1.5 uA instead of 1 uA                       32.8         38.3 degrees at ss, 2.4 V, -20 C (extracted)
+sinks 8 to 12 units and sources 10 to 14 units         33.9         start-up 41 to 60 us, peaking 1.2 to 3.2 dB
+=====================================================  ===========  ==============================
+
+The lag follows the common gate device's current, which only a larger cascode branch raises. A
+larger cell bias runs the L = 20 stacks out of headroom at 2.4 V and -20 C. Wider sink and source
+units (W 7.5 and W 3.5) leave a ratio error that put 145 to 278 nA into FB. The last change was
+estimated on the extracted netlist with copies of its units, and it would need a new start-up
+kick and a redrawn array for a 1.1 degree margin. None is taken, so row gmz_phase_hot stays in
+signoff/pending. The loop keeps 57.6 degrees or more of phase margin at the hot crossings, so the
+row's budget of one 10 MHz pole is broken without the regulator losing its margin.
 
 2. Run Times
 ============
@@ -375,8 +403,8 @@ pg_cmp to PG (cycles)      10        10          10           10              10
 =========================  ========  ==========  ===========  ==============  ===============
 
 Two own rows miss or come close. The Gm(s) cell's lag at 7 MHz exceeds its 35 degree budget at
-the hot crossings (41.3 degrees at ss_hot), because its mirror pole falls to 15.9 MHz at 85 C and
-2.4 V. The loop's phase margin there stays at 57.6 degrees or more, so the budget of one 10 MHz
-pole is broken without the loop losing its margin. The case is kept as row gmz_phase_hot (2.4 V
-and 85 C at every corner) and listed in signoff/pending until the cell is mended. The boost loop
-keeps only 45.9 degrees at ff_low_cold against its 45 degree row.
+the hot crossings (41.3 degrees at ss_hot), because its half-power frequency falls to 15.9 MHz at
+85 C and 2.4 V. The loop's phase margin there stays at 57.6 degrees or more, so the budget of one
+10 MHz pole is broken without the loop losing its margin. The case is kept as row gmz_phase_hot
+(2.4 V and 85 C at every corner) and stays in signoff/pending after the four changes of note
+1.26. The boost loop keeps only 45.9 degrees at ff_low_cold against its 45 degree row.
