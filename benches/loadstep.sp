@@ -28,6 +28,8 @@ cpg       pg_cmp   0    5f
 
 .control
 set num_threads=1
+* Keep every node, and add the step source's current for the datasheet curve
+save all @istep[current]
 tran 10n 130u 0 20n
 meas tran v_before avg v(vout) from=40u to=50u
 meas tran v_min    min v(vout) from=50u to=90u
@@ -42,5 +44,16 @@ else
   echo "undershoot_mv = $&undershoot"
   echo "overshoot_mv = $&overshoot"
 end
+
+* Datasheet curve from 40 to 130 us
+set wr_singlescale
+set wr_vecnames
+* Load current, rload plus the step source
+let iload_ma = (v(vout)/36k + @istep[current])*1000
+let cut-tstart = 40u
+let cut-tstop  = 130u
+cutout v(vout) iload_ma
+wrdata loadstep.dat v(vout) iload_ma
+echo "loadstep.dat: time in s, VOUT in V, load current in mA"
 .endc
 .end

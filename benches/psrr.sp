@@ -34,5 +34,11 @@ meas ac psrr_min min rejection from=100 to=10meg
 echo "psrr1k_db = $&psrr1k"
 echo "psrr100k_db = $&psrr100k"
 echo "psrr_min_db = $&psrr_min"
+
+* Datasheet curve
+set wr_singlescale
+set wr_vecnames
+wrdata psrr.dat rejection
+echo "psrr.dat: frequency in Hz, PSRR in dB"
 .endc
 .end

@@ -75,5 +75,15 @@ echo "pg_cycles = $&pg_cycles"
 echo "wake_err_pct = $&wake_err"
 echo "reg_err_pct = $&reg_err"
 echo "inrush_ma = $&inrush_ma"
+
+* Datasheet curves, resampled to 1 us to keep the file small
+set wr_singlescale
+set wr_vecnames
+let lin-tstart = 0
+let lin-tstop  = 1200u
+let lin-tstep  = 1u
+linearize v(en) v(xldo.bias_en) v(xldo.ss_rel) v(xldo.pg_cmp) v(pg) v(vout)
+wrdata wake.dat v(en) v(xldo.bias_en) v(xldo.ss_rel) v(xldo.pg_cmp) v(pg) v(vout)
+echo "wake.dat: time in s, then EN, bias_en, ss_rel, pg_cmp, PG and VOUT in V at 1 us steps"
 .endc
 .end

@@ -46,7 +46,7 @@ N -1340 -870 -1340 -800 {lab=IB_EA}
 N -1280 -840 -1280 -800 {lab=IB_EA}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -1100 -870 0 0 {name=MT W=5 L=4 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 T {tail 6 uA, gm1 for a
-0.5 pF Miller capacitor} -1070 -970 0 0 0.2 0.2 {}
+0.3 pF Miller capacitor} -1070 -970 0 0 0.2 0.2 {}
 N -1080 -870 -1050 -870 {lab=VIN}
 N -1050 -870 -1050 -900 {lab=VIN}
 N -1120 -870 -1140 -870 {lab=IB_EA}
@@ -194,9 +194,10 @@ N 820 -130 820 -100 {lab=GND}
 N 820 -160 850 -160 {lab=GND}
 N 850 -160 850 -100 {lab=GND}
 N 120 -260 1000 -260 {lab=out1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -320 0 0 {name=CC model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
-T {0.54 pF, large against out1
-so GATE pole splits cleanly} 1120 -350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -320 0 0 {name=CC model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+T {0.30 pF for about 5 MHz of GBW;
+0.54 pF cost 9 deg of margin
+and 5 dB of PSRR at 100 kHz} 1120 -350 0 0 0.2 0.2 {}
 N 1000 -290 1000 -160 {lab=out1}
 N 1000 -390 1000 -350 {lab=zero}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1000 -420 2 0 {name=RZ L=18 mult=1 model=res_high_po_0p35 spiceprefix=X}

@@ -335,8 +335,65 @@ larger cell bias runs the L = 20 stacks out of headroom at 2.4 V and -20 C. Wide
 units (W 7.5 and W 3.5) leave a ratio error that put 145 to 278 nA into FB. The last change was
 estimated on the extracted netlist with copies of its units, and it would need a new start-up
 kick and a redrawn array for a 1.1 degree margin. None is taken, so row gmz_phase_hot stays in
-signoff/pending. The loop keeps 57.6 degrees or more of phase margin at the hot crossings, so the
+signoff/pending. The loop keeps 66.0 degrees or more of phase margin at the hot crossings, so the
 row's budget of one 10 MHz pole is broken without the regulator losing its margin.
+
+1.27 Model too slow in Icarus
+----------------------------
+
+The first real-number model solved its seven nodes by Gaussian elimination on a real matrix in
+an automatic task. Icarus took 0.5 ms a step, so the load-step bench, a wake at 20 ns steps and
+the step at 0.5 ns, ran for 92 s. The lag state, the output capacitor, FB and the Miller zero node
+are now eliminated by hand, which leaves three equations in out1, GATE and VOUT solved by
+Cramer's rule, and the tasks are static. The same bench gives the same undershoot to 0.1 uV in
+11 s, and with a 2 ns step at the load edge in 5 s.
+
+1.28 Amplifier fit without a unique answer
+------------------------------------------
+
+The first parameter extraction matched three targets of the measured amplifier in turn (its
+unity-gain frequency, its -3 dB corner and its phase at unity gain) by bisection on gm1, C1 and
+Cg. On a known two-stage response it returned C1 and Cg 27% and 12% off after four rounds, and
+drifted to C1 = 0 after ten, because C1 and Cg trade against each other at the three points.
+The fit is now a Levenberg-Marquardt least-squares match of log gain and phase from 100 Hz to
+twice the unity-gain frequency. It returns the known response's values exactly, and on the tt
+amplifier stays within 1.5 dB and 4 degrees of the measured transfer up to 10 MHz.
+
+1.29 Constant input in the routed sequencer
+-------------------------------------------
+
+The Yosys netlist ties the first EN synchroniser flop's D input to a constant 1'b1. The stock flow
+read it as a supply net and detailed routing stopped with DRT-0305. A hook after the netlist is
+read (flow/tie_constants.tcl) now drives it from a conb_1 tie cell.
+
+1.30 PSRR at 100 kHz and the Miller capacitor
+---------------------------------------------
+
+PSRR at 2.4 V and 10 mA read 27.6 dB at 100 kHz at ss_cold on the extracted core, against the
+30 dB of the stretch row. Runs of the ss_cold deck with one block's VIN pin moved to a quiet copy
+of the supply found where the ripple enters. With the amplifier's supply quiet, PSRR fell to 35.1
+dB at 1 kHz and 26.3 dB at 100 kHz, because its load resistor is what lets GATE follow VIN. A
+quiet bias cell and soft-start gave 26.2 dB and a quiet power-good comparator no change. A quiet
+Gm(s) cell gave 28.5 dB, so its supply costs about 1 dB. GATE moved by 1.35 times the VIN
+ripple at 100 kHz, most of it the loop's own correction, so the output ripple is set by the
+loop gain left at 100 kHz. Three changes were run on that deck.
+
+==================================================  =============  ===========================
+Change                                              PSRR 100 kHz   Result
+==================================================  =============  ===========================
+MIM of 0.45, 1 and 3 pF from GATE to VIN            27.6 to 27.4   no gain, GATE is driven
+Gm(s) cell on a quiet supply (diagnosis only)       28.5           1 dB, not a circuit change
+Miller capacitor 14, 12 and 10 um square            30.0 to 35.1   phase margin up as well
+==================================================  =============  ===========================
+
+A smaller Miller capacitor raises the amplifier's gain-bandwidth, so the crossover at 10 mA
+moves from about 190 kHz up past the Gm(s) zero, where the zero adds more phase. The worst phase
+margin of the stb bench at ss_cold (10 mA, 4.7 uF, no ESR) went from 51.6 to 56.0 and 60.8
+degrees for 14 and 12 um. The capacitor is now 12 x 12 um, 0.30 pF. In the sign-off run the worst
+phase margin is 61.3 degrees at ss_cold (51.6 before), PSRR at 100 kHz is 32.7, 35.0 and 34.9 dB at
+ss_cold, tt and ff_hot, the undershoot at ff_hot fell from 15.3 to 13.5 mV, and the amplifier's
+A0 beta p1 stays at 4.9 MHz or less against its 8 MHz row. nv_ea shrank to 93.7 x 53.3 um and
+still passes DRC and LVS.
 
 2. Run Times
 ============
@@ -369,7 +426,8 @@ steps finely through every clock edge whatever the cap, so the cap was left as i
 
 Each block's shortest bench and the wake were run once at five crossings that the three locked
 corners leave out, with `make crossings` (crossings/navela_crossings.toml, no mismatch samples),
-on the extracted amplifier and Gm(s) cell of commit 39ebf1f. The crossings are listed below.
+on the extracted amplifier with its 0.30 pF Miller capacitor (note 1.30) and the extracted Gm(s)
+cell. The crossings are listed below.
 
 =================  =========  ======  ======  =======  ==========
 Crossing           Process    VIN     Temp    R and C  VLOGIC
@@ -382,19 +440,19 @@ ff_passive_high    ff         3.6 V   85 C    high     1.98 V
 =================  =========  ======  ======  =======  ==========
 
 The table gives the main figures at each crossing. Every row of the specification holds there,
-and PSRR at 100 kHz, a stretch row, misses at three of them as it does at ss_cold.
+the stretch row PSRR at 100 kHz too.
 
 =========================  ========  ==========  ===========  ==============  ===============
 Figure                     ss_hot    ff_low_hot  ff_low_cold  ss_passive_low  ff_passive_high
 =========================  ========  ==========  ===========  ==============  ===============
-phase margin (deg)         61.1      57.6        51.8         51.8            62.1
-dropout (mV)               95.8      82.4        72.8         139.6           79.8
-undershoot (mV)            16.1      15.6        11.6         11.6            15.9
+phase margin (deg)         69.4      66.0        59.8         60.0            70.0
+dropout (mV)               95.8      82.3        72.8         139.5           79.8
+undershoot (mV)            13.4      13.9        10.2         10.1            13.3
 wake-up time (us)          813       583         543          533             833
-wake-up error (%)          0.39      0.36        0.47         0.63            0.42
-wake inrush (mA)           10.2      17.2        20.4         21.1            10.4
-PSRR at 1 kHz (dB)         50.3      50.0        52.2         51.3            50.7
-PSRR at 100 kHz (dB)       28.3      30.9        31.3         30.0            28.9
+wake-up error (%)          0.38      0.36        0.47         0.63            0.41
+wake inrush (mA)           9.7       16.4        19.1         19.6            9.8
+PSRR at 1 kHz (dB)         50.3      50.0        52.2         51.3            50.8
+PSRR at 100 kHz (dB)       33.1      34.9        36.5         34.3            34.2
 ground current (uA)        51.0      64.1        62.6         68.5            46.8
 boost loop margin (deg)    58.6      58.9        45.9         48.8            62.0
 Gm(s) lag at 7 MHz (deg)   41.3      35.4        20.4         22.6            40.2
@@ -404,7 +462,7 @@ pg_cmp to PG (cycles)      10        10          10           10              10
 
 Two own rows miss or come close. The Gm(s) cell's lag at 7 MHz exceeds its 35 degree budget at
 the hot crossings (41.3 degrees at ss_hot), because its half-power frequency falls to 15.9 MHz at
-85 C and 2.4 V. The loop's phase margin there stays at 57.6 degrees or more, so the budget of one
+85 C and 2.4 V. The loop's phase margin there stays at 66.0 degrees or more, so the budget of one
 10 MHz pole is broken without the loop losing its margin. The case is kept as row gmz_phase_hot
 (2.4 V and 85 C at every corner) and stays in signoff/pending after the four changes of note
 1.26. The boost loop keeps only 45.9 degrees at ff_low_cold against its 45 degree row.

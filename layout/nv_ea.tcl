@@ -354,16 +354,17 @@ hwire m2 $x_gate $x_rz [expr {$y_stage_a - 1.2}]
 # Miller capacitor XCC: top plate zero, bottom plate out1
 # ----------------------------------------------------------------------
 set y_cc_centre 16.0
-place XCC cap_mim_m3_1 {w 16 l 16} $x_cc $y_cc_centre
+set cc_half     6.0
+place XCC cap_mim_m3_1 {w 12 l 12} $x_cc $y_cc_centre
 set y_zero 18.8
 set x_zero [expr {$x_rz + 1.0}]
 via1 $x_rz $y_zero
 via2 $x_rz $y_zero
 hwire m3 $x_rz $x_zero $y_zero
 via3 $x_zero $y_zero
-rect m4 $x_zero [expr {$y_zero - 0.3}] [expr {$x_cc - 8.0}] [expr {$y_zero + 0.3}]
-hwire m2 $x_out1 [expr {$x_cc + 7.8}] $y_cc
-via2 [expr {$x_cc + 7.8}] $y_cc
+rect m4 $x_zero [expr {$y_zero - 0.3}] [expr {$x_cc - $cc_half}] [expr {$y_zero + 0.3}]
+hwire m2 $x_out1 [expr {$x_cc + $cc_half - 0.2}] $y_cc
+via2 [expr {$x_cc + $cc_half - 0.2}] $y_cc
 
 # ----------------------------------------------------------------------
 # Ports

@@ -6,9 +6,14 @@ import pathlib
 import subprocess
 import sys
 
+import pytest
+
 ROOT   = pathlib.Path(__file__).resolve().parents[1]
 CASES  = ROOT / "tests" / "cases"
 SCRIPT = ROOT / "tools" / "plots.py"
+
+sys.path.insert(0, str(ROOT / "tools"))
+import plots  # noqa: E402
 
 
 def run(kind, source, target):
@@ -34,12 +39,40 @@ def test_gmz_plot_written(tmp_path):
 
 
 def test_loop_columns_in_order():
-    sys.path.insert(0, str(ROOT / "tools"))
-    import plots
     frequency, gain_gmz, phase_gmz, gain_plain, phase_plain = plots.loop_curves(CASES / "plots_loop.dat")
     assert frequency == (100.0, 1e4, 1e6)
     assert phase_gmz == (-90.0, -120.0, -150.0)
     assert phase_plain == (-90.0, -170.0, -200.0)
+
+
+@pytest.mark.parametrize("kind", ["loadstep", "wake", "psrr"])
+def test_bench_plot_written(tmp_path, kind):
+    target = tmp_path / f"{kind}.png"
+    result = run(kind, CASES / f"plots_{kind}.dat", target)
+    assert result.returncode == 0, result.stderr
+    assert target.read_bytes()[:4] == b"\x89PNG"
+
+
+def test_loadstep_low_point_while_loaded():
+    time, vout, load = plots.loadstep_curves(CASES / "plots_loadstep.dat")
+    assert load[0] == 0.05
+    before, low_time, low = plots.step_low(time, vout, load)
+    assert before == pytest.approx(1.8015)
+    assert (low_time, low) == (51e-6, 1.787)
+
+
+def test_wake_enable_to_power_good():
+    time, enable, bias_enable, release, compare, good, vout = plots.wake_curves(CASES / "plots_wake.dat")
+    assert bias_enable[3] == 1.8 and compare[3] == 0.0 and vout[-1] == 1.8
+    assert plots.first_rise(time, enable, 0.9) == pytest.approx(20.5e-6)
+    assert plots.first_rise(time, good, 0.9) == pytest.approx(701e-6)
+    assert plots.first_rise(time, compare, 2.0) is None
+
+
+def test_psrr_read_on_log_frequency():
+    frequency, rejection = plots.psrr_curves(CASES / "plots_psrr.dat")
+    assert plots.value_at(frequency, rejection, 1e3) == 51.4
+    assert plots.value_at(frequency, rejection, 10 ** 4.5) == pytest.approx((45.0 + 29.7) / 2)
 
 
 # ----------------------------------------------------------------------
@@ -63,3 +96,23 @@ def test_missing_data_fails(tmp_path):
 def test_wrong_kind_fails(tmp_path):
     result = run("bode", CASES / "plots_gmz.dat", tmp_path / "x.png")
     assert result.returncode != 0
+
+
+@pytest.mark.parametrize("kind, case, message", [
+    ("loadstep", "plots_loadstep_garbled.dat", "not a number"),
+    ("wake",     "plots_wake_short.dat",       "columns"),
+    ("psrr",     "plots_psrr_short.dat",       "no data"),
+    ("wake",     "plots_loadstep.dat",         "columns"),
+])
+def test_bad_bench_data_fails(tmp_path, kind, case, message):
+    target = tmp_path / f"{kind}.png"
+    result = run(kind, CASES / case, target)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert not target.exists()
+
+
+def test_psrr_outside_sweep_fails():
+    frequency, rejection = plots.psrr_curves(CASES / "plots_psrr.dat")
+    with pytest.raises(SystemExit):
+        plots.value_at(frequency, rejection, 1e8)

@@ -1,14 +1,21 @@
 #!/usr/bin/env python3
 # ======================================================================
-# plots.py  Draws the datasheet's loop gain and Gm(s) plots
+# plots.py  Draws the datasheet's plots from bench data files
 # ======================================================================
-"""Usage: plots.py loop LOOPGAIN.DAT OUT.png | plots.py gmz GMZ_RESPONSE.DAT OUT.png
+"""Usage: plots.py KIND DATA OUT.png, where KIND is one of
 
-LOOPGAIN.DAT is the wrdata file of benches/loopgain.sp (frequency and value pairs for gain and phase with
-the Gm(s) cell, then without it). GMZ_RESPONSE.DAT is written by benches/gmz.sp (frequency, |I_FB/(s VOUT)|
-in pF, lag from an ideal capacitor in degrees, after one header line).
+    loop      LOOPGAIN.DAT      benches/loopgain.sp, frequency and value pairs for gain and phase with the
+                                Gm(s) cell, then without it
+    gmz       GMZ_RESPONSE.DAT  benches/gmz.sp, frequency, |I_FB/(s VOUT)| in pF, lag from an ideal
+                                capacitor in degrees
+    loadstep  LOADSTEP.DAT      benches/loadstep.sp, time, VOUT, load current in mA, 40 to 130 us
+    wake      WAKE.DAT          benches/wake.sp, time, EN, bias_en, ss_rel, pg_cmp, PG, VOUT
+    psrr      PSRR.DAT          benches/psrr.sp, frequency, PSRR in dB
+
+Every file but LOOPGAIN.DAT opens with one line of vector names.
 """
 
+import math
 import sys
 
 import matplotlib
@@ -29,7 +36,10 @@ def read_columns(path, width, skip=0):
             words = line.split()
             if len(words) != width:
                 raise SystemExit(f"{path}:{number + 1}: {len(words)} columns, expected {width}")
-            rows.append([float(word) for word in words])
+            try:
+                rows.append([float(word) for word in words])
+            except ValueError:
+                raise SystemExit(f"{path}:{number + 1}: not a number in {line.strip()!r}") from None
     if len(rows) < 2:
         raise SystemExit(f"{path}: no data")
     return list(zip(*rows))
@@ -44,6 +54,54 @@ def loop_curves(path):
 def gmz_curves(path):
     columns = read_columns(path, 3, skip=1)
     return columns[0], columns[1], columns[2]
+
+
+def loadstep_curves(path):
+    """Time, VOUT and load current in mA."""
+    return read_columns(path, 3, skip=1)
+
+
+def wake_curves(path):
+    """Time, then EN, bias_en, ss_rel, pg_cmp and PG, then VOUT."""
+    return read_columns(path, 7, skip=1)
+
+
+def psrr_curves(path):
+    """Frequency and PSRR in dB."""
+    return read_columns(path, 2, skip=1)
+
+
+# ----------------------------------------------------------------------
+# Points marked on the figures
+# ----------------------------------------------------------------------
+def step_low(time, vout, load):
+    """VOUT before the load rises, and the time and value of its lowest point while the load is high."""
+    half = (min(load) + max(load)) / 2
+    rise = next(index for index, value in enumerate(load) if value > half)
+    if rise == 0:
+        raise SystemExit("load current is high from the first point, no level before the step")
+    fall = next((index for index in range(rise, len(load)) if load[index] < half), len(load))
+    low = min(range(rise, fall), key=lambda index: vout[index])
+    return sum(vout[:rise]) / rise, time[low], vout[low]
+
+
+def first_rise(time, values, level):
+    """Time at which values first cross level upward, linearly interpolated, or None."""
+    for index in range(1, len(values)):
+        if values[index - 1] < level <= values[index]:
+            share = (level - values[index - 1]) / (values[index] - values[index - 1])
+            return time[index - 1] + share * (time[index] - time[index - 1])
+    return None
+
+
+def value_at(frequency, values, target):
+    """Value at target frequency, interpolated on a log frequency axis."""
+    for index in range(1, len(frequency)):
+        low, high = frequency[index - 1], frequency[index]
+        if low <= target <= high:
+            share = math.log(target / low) / math.log(high / low) if high > low else 0.0
+            return values[index - 1] + share * (values[index] - values[index - 1])
+    raise SystemExit(f"{target:g} Hz lies outside {frequency[0]:g} to {frequency[-1]:g} Hz")
 
 
 # ----------------------------------------------------------------------
@@ -80,10 +138,83 @@ def plot_gmz(source, target):
     figure.savefig(target, dpi=90)
 
 
+TOP_LEVEL = "extracted nv_ea and nv_gmz, other cells schematic, tt"
+
+
+def plot_loadstep(source, target):
+    time, vout, load = loadstep_curves(source)
+    before, low_time, low = step_low(time, vout, load)
+    microseconds = [value * 1e6 for value in time]
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8),
+                                         gridspec_kw={"height_ratios": [3, 1]})
+    top.plot(microseconds, vout)
+    top.axhline(before, color="grey", linewidth=0.6)
+    top.plot([low_time * 1e6], [low], "o", color="C3")
+    top.annotate(f"{(before - low) * 1e3:.1f} mV below {before:.4f} V", (low_time * 1e6, low),
+                 xytext=(12, -4), textcoords="offset points", va="center")
+    top.set_ylabel("VOUT (V)")
+    bottom.plot(microseconds, load, color="C1")
+    bottom.set_ylabel("load (mA)")
+    bottom.set_xlabel("time (us)")
+    top.set_title(f"Load step 50 uA to 10 mA, 1 uF with 1 ohm ESR\n({TOP_LEVEL}, loadstep bench)",
+                  fontsize=10)
+    figure.tight_layout()
+    figure.savefig(target, dpi=90)
+
+
+def plot_wake(source, target):
+    time, enable, bias_enable, release, compare, good, vout = wake_curves(source)
+    microseconds = [value * 1e6 for value in time]
+    logic = [("EN", enable), ("bias_en", bias_enable), ("ss_rel", release), ("pg_cmp", compare), ("PG", good)]
+    figure, panels = plt.subplots(len(logic) + 1, 1, sharex=True, figsize=(6.4, 4.8),
+                                  gridspec_kw={"height_ratios": [1] * len(logic) + [4]})
+    for panel, (name, values) in zip(panels, logic):
+        panel.plot(microseconds, values, linewidth=1)
+        panel.set_yticks([])
+        panel.set_ylabel(name, rotation=0, ha="right", va="center")
+        panel.set_ylim(-0.3 * max(enable), 1.3 * max(enable))
+    bottom = panels[-1]
+    bottom.plot(microseconds, vout)
+    bottom.set_ylabel("VOUT (V)")
+    bottom.set_xlabel("time (us)")
+    half = max(enable) / 2
+    enable_time, good_time = first_rise(time, enable, half), first_rise(time, good, half)
+    if enable_time is not None and good_time is not None:
+        for panel in panels:
+            panel.axvline(enable_time * 1e6, color="grey", linewidth=0.6)
+            panel.axvline(good_time * 1e6, color="grey", linewidth=0.6)
+        bottom.annotate(f"EN to PG {(good_time - enable_time) * 1e6:.0f} us", (good_time * 1e6, max(vout) / 2),
+                        xytext=(-6, 0), textcoords="offset points", ha="right", va="center")
+    panels[0].set_title(f"Wake into 2.2 uF at 1 mA, 10 mA from 1050 us\n({TOP_LEVEL}, wake bench)",
+                       fontsize=10)
+    figure.tight_layout(h_pad=0.2)
+    figure.savefig(target, dpi=90)
+
+
+def plot_psrr(source, target):
+    frequency, rejection = psrr_curves(source)
+    figure, axes = plt.subplots(figsize=(6.4, 4.8))
+    axes.semilogx(frequency, rejection)
+    for point in (1e3, 1e5):
+        value = value_at(frequency, rejection, point)
+        axes.plot([point], [value], "o", color="C3")
+        axes.annotate(f"{value:.1f} dB", (point, value), xytext=(6, 6), textcoords="offset points")
+    axes.set_ylabel("PSRR (dB)")
+    axes.set_xlabel("frequency (Hz)")
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.set_title(f"Supply rejection at 10 mA into 1 uF, VIN 2.4 V\n({TOP_LEVEL}, psrr bench)",
+                   fontsize=10)
+    figure.tight_layout()
+    figure.savefig(target, dpi=90)
+
+
+PLOTS = {"loop": plot_loop, "gmz": plot_gmz, "loadstep": plot_loadstep, "wake": plot_wake, "psrr": plot_psrr}
+
+
 def main(argv):
-    if len(argv) != 4 or argv[1] not in ("loop", "gmz"):
+    if len(argv) != 4 or argv[1] not in PLOTS:
         raise SystemExit(__doc__)
-    (plot_loop if argv[1] == "loop" else plot_gmz)(argv[2], argv[3])
+    PLOTS[argv[1]](argv[2], argv[3])
 
 
 if __name__ == "__main__":

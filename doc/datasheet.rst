@@ -1,0 +1,220 @@
+.. ======================================================================
+.. datasheet.rst  Navela 10 mA LDO regulator datasheet
+.. ======================================================================
+
+========================================
+Navela 10 mA Low-Dropout Regulator Macro
+========================================
+
+1. Description
+==============
+
+Navela is a 10 mA low-dropout regulator hard macro for SKY130. It makes a 1.8 V analog rail from
+a 2.4 to 3.6 V cell over -20 to 85 C, and every device is one of the kit's 5 V parts
+(g5v0d10v5 MOS, cap_mim_m3_1 and res_high_po). The loop zero is made inside the macro. A
+transconductor Gm(s) = G0 (1 + s/wz1) senses VOUT through the MIM capacitor C1 and feeds the
+feedback node, which places a zero near 200 kHz whatever output capacitor is fitted (Chava and
+Silva-Martinez, "A Robust Frequency Compensation Scheme for LDO Regulators", sections 3 and 4). A
+synthesised sequencer on the always-on logic rail wakes the regulator from EN, releases its
+soft-start once the bias has settled and asserts PG once the output has held for eight clock
+cycles.
+
+The main features are listed below.
+
+- 10 mA load, 1.8 V output, 2.4 to 3.6 V input, -20 to 85 C
+- Stable with any ceramic capacitor of 1 to 4.7 uF and ESR of 0 to 1 ohm
+- 55.8 uA ground current at no load, 0.13 uA in power-down at 85 C
+- Wake-up from EN to power-good in 753 us or less into 2.2 uF and 1 mA
+- PSRR of 50 dB at 1 kHz and 32.7 dB at 100 kHz at 2.4 V and 10 mA
+- Power-good after eight consecutive high samples of a 98% comparator
+- Output error untrimmed, 1.8% or less over line, load, corners and mismatch
+
+2. Block Diagram
+================
+
+The diagram shows the signal path and the control path. The error amplifier nv_ea and the Gm(s)
+cell nv_gmz are drawn in Magic. The other analog cells are schematics, and the sequencer nv_seq
+is SystemVerilog synthesised to sky130_fd_sc_hd.
+
+.. code-block:: text
+
+    VLOGIC --+---------------------------------------+
+    CLK -----| nv_seq   EN sync, 10-cycle bias wait, |-- bias_en, ss_rel --> nv_ls --> VIN domain
+    EN ------|          soft-start release,          |<-- pg_cmp -- nv_pg <-- PGTAP, VREF
+    PG <-----|          8-cycle power-good filter    |
+             +---------------------------------------+
+    VIN ---- nv_bias   beta multiplier with start-up --> IB_EA, IB_GMZ, IB_PG, IB_SS
+    VREF --- nv_ref    1:1 res_high_po divider --> VREFH (0.6 V)
+             nv_ss     I_ss = VREF/R/40 into C_ss --> VSS (tracks FB until ss_rel)
+    VREFH, VSS --> nv_ea (lower reference wins)    FB --> nv_ea
+             nv_ea     two-stage Miller amplifier -- GATE --> nv_pass -- VOUT --> C_out, ESR, load
+             nv_div    VOUT - R_A - PGTAP - R_B - FB - R_C - GND   (147 equal units)
+             nv_gmz    C1 from VOUT into a boosted virtual ground, K C1 dVOUT/dt into FB
+
+3. Pins
+=======
+
+The macro has the pins below.
+
+======  =========  ==============  ========================================================
+Pin     Direction  Domain          Function
+======  =========  ==============  ========================================================
+VIN     supply     2.4 to 3.6 V    cell input, source of the pass device
+GND     supply     0 V             ground and substrate tap
+VOUT    output     1.8 V           regulated rail, 0 to 10 mA, 1 to 4.7 uF outside the macro
+VREF    input      1.2 V           buffered bandgap reference
+VLOGIC  supply     1.62 to 1.98 V  always-on logic rail of the sequencer and level shifters
+CLK     input      VLOGIC          100 kHz sequencer clock
+EN      input      VLOGIC          enable; low powers down and resets the sequencer at once
+PG      output     VLOGIC          power-good
+======  =========  ==============  ========================================================
+
+4. Operating Conditions
+=======================
+
+The figures of section 5 hold over the conditions below.
+
+=============================  ================  ============================================
+Condition                      Range             Note
+=============================  ================  ============================================
+input voltage VIN              2.4 to 3.6 V      dropout sets the lowest useful VIN
+logic rail VLOGIC              1.62 to 1.98 V    must be up before EN rises
+temperature                    -20 to 85 C
+reference VREF                 1.2 V             1 kohm source in the benches
+clock CLK                      100 kHz           20 ns edges in the benches
+load current                   0 to 10 mA        stability shown from 50 uA
+output capacitor               1 to 4.7 uF       ceramic, ESR 0 to 1 ohm
+=============================  ================  ============================================
+
+The corners of the sign-off are tt (3.0 V, 27 C, VLOGIC 1.8 V), ss_cold (2.4 V, -20 C, slow
+devices, high resistors and capacitors, VLOGIC 1.62 V) and ff_hot (3.6 V, 85 C, fast devices,
+low resistors and capacitors, VLOGIC 1.98 V).
+
+5. Electrical Characteristics
+=============================
+
+The tables are written by tools/datasheet_table.py from `signoff run signoff/navela.toml` of the
+sources that carry this datasheet, run on 2026-12-25. Each row gives its limit, the worst figure
+over the three corners and any mismatch samples or extra conditions of the row, where that
+figure falls, and the netlist it comes from. "Extracted core" means the drawn nv_ea and nv_gmz
+from their Magic extraction (capacitance only) with the other cells as schematics with junction
+areas and estimated wire loads. The output error is untrimmed.
+
+.. include:: electrical.rst
+
+Row gmz_phase_hot, the Gm(s) cell's lag at 7 MHz at 2.4 V and 85 C, is missed at ss and tt. It
+stays open in signoff/pending after four recorded changes (design notes, section 1.26), while
+the loop keeps its phase margin at the hot crossings (design notes, section 3).
+
+6. Typical Curves
+=================
+
+The curves come from single runs at tt with the extracted core, made by `make plots` through
+`signoff sim signoff/navela.toml BENCH --corner tt` and drawn by tools/plots.py. Each plot names
+its bench.
+
+The loop gain at 10 mA into 1 uF with no ESR crosses 0 dB at 248 kHz with 65.3 degrees of phase
+margin. Without the Gm(s) cell, with its divider alone between VOUT and FB, the same loop crosses
+at 192 kHz with 18.9 degrees.
+
+.. image:: loop_gain.png
+
+The Gm(s) cell's own transfer is drawn as an equivalent capacitance and its lag from an ideal
+capacitor.
+
+.. image:: gmz_response.png
+
+The load step from 50 uA to 10 mA in 100 ns into 1 uF with 1 ohm ESR.
+
+.. image:: load_step.png
+
+The wake-up sequence from EN into 2.2 uF and 1 mA.
+
+.. image:: wake.png
+
+The rejection of a ripple on VIN at 2.4 V and 10 mA into 1 uF.
+
+.. image:: psrr.png
+
+7. Operation
+============
+
+7.1 Wake-up and Power-down
+--------------------------
+
+While EN is low the sequencer holds bias_en, ss_rel and PG low. The bias cell, amplifier and Gm(s)
+cell draw no current, the amplifier pulls GATE to VIN and the output discharges through its
+divider and load. EN is synchronised by two flops. On the third clock edge after EN rises, bias_en
+turns the bias on, and ten cycles later ss_rel releases the soft-start capacitor, which until then
+has tracked FB. The reference of the amplifier then rises from FB's level at about 1.8 V/ms at tt
+until VREFH takes over, so a re-enable with the output still charged ramps from where the output
+stands. The comparator pg_cmp rises once PGTAP, 100/147 of VOUT, passes VREF, that is at 98.0% of
+1.8 V. PG follows after two synchroniser flops and eight consecutive high samples. In GOOD, two
+consecutive low samples drop PG and the count restarts. EN low clears every state at once.
+
+7.2 Real-Number Model
+---------------------
+
+model/navela_model.sv is a SystemVerilog model of the regulator in real variables, advanced by
+backward Euler at a fixed step. It holds the amplifier's two stages with gm, output resistance
+and Miller capacitor with its zero resistor, the pass device as a current table with its output
+conductance, the GATE and FB capacitances, the divider, the Gm(s) cell as K C1 s/(1 + s tau), the
+output capacitor with its ESR, and the bias delay, soft-start ramp and power-good comparator. The
+model bench (tools/model_bench.py) takes its parameters at each corner from block runs of the
+extracted core, and compares its load-step undershoot with the transistors'. The model's figures
+are rows model_undershoot and model_zero of section 5.
+
+8. Application Information
+==========================
+
+8.1 Output Capacitor
+--------------------
+
+Fit a ceramic capacitor of 1 to 4.7 uF with an ESR of 0 to 1 ohm from VOUT to GND. The internal
+zero keeps the phase margin at 45 degrees or more over that whole range and any load from 50 uA
+to 10 mA, so no series resistor is needed. The worst case found is 4.7 uF with no ESR at 10 mA at
+ss_cold, 51.6 degrees.
+
+8.2 Supply Order and Enable
+---------------------------
+
+EN must be low while VLOGIC ramps up, and VLOGIC must stay up while EN is high. The level
+shifters hold the VIN-side enables low while VLOGIC is absent, so VIN may come up first. CLK
+must run whenever EN is high. VREF must be settled before EN rises, because the soft-start ramp
+and the power-good threshold both follow it.
+
+8.3 Output Error
+----------------
+
+The output is not trimmed. Its error over line, load, corners and ten mismatch samples stays
+within 1.8% of 1.8 V in the sign-off run, against the 3% limit. The accuracy run includes the
+offset of the amplifier, the Gm(s) cell's DC current through the divider's upper resistor, the
+divider's mismatch and VREFH's. The reference itself is taken as exact, so a bandgap's own error
+adds to these figures.
+
+9. Layout
+=========
+
+The error amplifier and the Gm(s) cell are drawn by the Magic scripts in layout/ with the kit's
+device generators. The amplifier's input pair and soft-start device share one common-centroid
+row with dummies at both ends, and C1 is four units in common centroid inside a ring of dummy
+plates. Both pass DRC in KLayout and Magic and match their schematics in LVS. The table gives
+their size from the sign-off runs of signoff/nv_ea.toml and signoff/nv_gmz.toml.
+
+======  ===============  ============  =============
+Cell    Size             Area          Extracted MOS
+======  ===============  ============  =============
+nv_ea   93.7 x 53.3 um   4,994 um2     81
+nv_gmz  348.7 x 75.0 um  26,167 um2    93
+======  ===============  ============  =============
+
+.. image:: nv_ea_layout.png
+
+.. image:: nv_gmz_layout.png
+
+The other cells are not drawn yet, so the macro's area is an estimate. Their devices cover about
+29,000 um2 (pass device 3,700, reference divider 8,800, soft-start 9,500, bias 2,100, output
+divider 2,600, power-good comparator 1,300, two level shifters 800). The drawn cells came to 1.9
+(nv_ea) and 2.1 (nv_gmz) times the device area of their schematics, so the undrawn cells are
+taken at twice theirs, 58,000 um2. With the drawn 31,200 um2 and the sequencer's 50 x 50 um die
+from the OpenROAD flow, the macro is estimated at 0.09 mm2.

@@ -44,42 +44,52 @@ with the corner where it falls. The output error is untrimmed.
 
 | Row                        | Limit       | Worst      | Where              | Bench      | View               |
 |----------------------------|-------------|------------|--------------------|------------|--------------------|
-| phase margin               | >= 45 deg   | 51.6 deg   | ss_cold            | stb        | extracted core     |
+| phase margin               | >= 45 deg   | 61.3 deg   | ss_cold            | stb        | extracted core     |
 | ground current             | <= 80 uA    | 55.8 uA    | tt                 | iq         | extracted core     |
 | dropout at 10 mA           | <= 250 mV   | 110 mV     | ss_cold            | dropout    | extracted core     |
-| undershoot, 50 uA to 10 mA | <= 60 mV    | 15.3 mV    | ff_hot             | loadstep   | extracted core     |
-| accuracy, 10 samples       | <= 3 %      | 1.82 %     | ss_cold, sample 1  | accuracy   | extracted core     |
+| undershoot, 50 uA to 10 mA | <= 60 mV    | 13.5 mV    | ff_hot             | loadstep   | extracted core     |
+| accuracy, 10 samples       | <= 3 %      | 1.79 %     | ss_cold, sample 1  | accuracy   | extracted core     |
 | wake-up time               | <= 1000 us  | 753 us     | ss_cold            | wake       | extracted core     |
 | wake-up error              | <= 2 %      | 0.70 %     | ss_cold            | wake       | extracted core     |
 | PSRR at 1 kHz, 2.4 V       | >= 45 dB    | 50.0 dB    | ff_hot             | psrr       | extracted core     |
 | power-down current         | <= 1 uA     | 0.133 uA   | ff_hot             | pd         | extracted core     |
-| PSRR at 100 kHz, 2.4 V     | >= 30 dB    | 27.6 dB    | ss_cold, missed    | psrr       | extracted core     |
+| PSRR at 100 kHz, 2.4 V     | >= 30 dB    | 32.7 dB    | ss_cold            | psrr       | extracted core     |
 | whole cycle error          | <= 3 %      | 0.42 %     | tt                 | cycle      | extracted core     |
 | error after wake           | <= 3 %      | 0.78 %     | ss_cold            | wake       | extracted core     |
 | Gm(s) boost loop margin    | >= 45 deg   | 50.0 deg   | tt                 | aux        | extracted nv_gmz   |
 | bias start-up time         | <= 40 us    | 2.83 us    | ss_cold            | bias       | schematic          |
 | bias start-up current      | >= 0.25 uA  | 1.49 uA    | ss_cold            | bias       | schematic          |
 
-PSRR at 100 kHz is a stretch row and is missed at ss_cold and tt. The Miller capacitor of the
-error amplifier ties GATE to its first stage at that frequency, so GATE follows VIN only in part,
-and the drawn amplifier's wiring across the Miller capacitor costs about 1 dB more. The project's
-own rows print beside these in the same run. Among them, the wake's peak input current is at
-most 17.8 mA (row wake_inrush, 25 mA), and the sequencer counts ten clock cycles from pg_cmp to
-PG at every corner and at 2.4 V, a 1.62 V logic rail and -20 C. The rows whose parts come later
-(the real-number model, the logic bench and reset test, and the OpenROAD flow of the sequencer)
-are listed in signoff/pending with their planted faults.
+PSRR at 100 kHz, a stretch row, is met at every corner since the Miller capacitor went from 16 to
+12 um square (design notes, section 1.30). The project's own rows print beside these in the same
+run. Among them, the wake's peak input current is at most 17.0 mA (row wake_inrush, 25 mA), and
+the sequencer counts ten clock cycles from pg_cmp to PG at every corner and at 2.4 V, a 1.62 V
+logic rail and -20 C.
+
+The rows of the model, the logic and the flow come from the same run. They are listed below.
+
+| Row                        | Limit       | Worst      | Where              | Bench      | View               |
+|----------------------------|-------------|------------|--------------------|------------|--------------------|
+| model against transistors  | <= 25 %     | 13.8 %     | ff_hot             | model      | model, extracted core |
+| logic bench failures       | 0           | 0          | RTL                | logic      | model and RTL      |
+| unknown outputs after reset| 0           | 0          | RTL and netlist    | logic      | RTL, gate netlist  |
+| routing violations         | 0           | 0          | slow and fast      | flow       | routed layout      |
+| setup slack, 5% derate     | >= 0 ns     | 1.24 ns    | slow and fast      | flow       | routed layout      |
+| hold slack, 5% derate      | >= 0 ns     | 0.143 ns   | slow and fast      | flow       | routed layout      |
+
+The full table of every row, with the design's own rows, is section 5 of the datasheet,
+doc/datasheet.rst.
 
 The same benches were run once at five range crossings outside the three corners (`make
 crossings`). Their table is in doc/design_notes.rst.
 
 ## 3. Loop Gain With and Without Gm(s)
 
-The plot shows the loop gain at 10 mA into 1 uF with no ESR, the hardest case for a loop without
-an internal zero, from `signoff sim signoff/navela.toml loopgain --corner tt` with the extracted
-amplifier and Gm(s) cell. With the Gm(s) cell the loop crosses 0 dB at 189 kHz with 57.2 degrees
-of phase margin. The same loop without the cell, its divider alone between VOUT and FB, crosses
-at 159 kHz with 16.0 degrees. The cell's zero near 200 kHz lifts the phase by about 41 degrees at
-crossover, as in the
+The plot shows the loop gain at 10 mA into 1 uF with no ESR from `signoff sim
+signoff/navela.toml loopgain --corner tt` with the extracted amplifier and Gm(s) cell. With the
+Gm(s) cell the loop crosses 0 dB at 248 kHz with 65.3 degrees of phase margin. The same loop
+without the cell, its divider alone between VOUT and FB, crosses at 192 kHz with 18.9 degrees.
+The cell's zero near 200 kHz lifts the phase by about 46 degrees at crossover, as in the
 reference paper's section 4.2, where the margin rose from -6.6 to 52 degrees.
 
 ![Loop gain at 10 mA](doc/loop_gain.png)
@@ -102,7 +112,7 @@ table gives their size from those runs.
 
 | Cell   | Size            | Area (signoff)  | Extracted MOS | Matching                                              |
 |--------|-----------------|-----------------|---------------|-------------------------------------------------------|
-| nv_ea  | 95.7 x 53.3 um  | 5,101 um2       | 81            | input row D A B S A B S S B A S B A D, NMOS mirror interleaved by fingers |
+| nv_ea  | 93.7 x 53.3 um  | 4,994 um2       | 81            | input row D A B S A B S S B A S B A D, NMOS mirror interleaved by fingers |
 | nv_gmz | 348.7 x 75.0 um | 26,167 um2      | 93            | C1 as four units in common centroid inside a dummy ring, mirror units interleaved around their references |
 
 ![nv_ea layout](doc/nv_ea_layout.png)
@@ -110,12 +120,43 @@ table gives their size from those runs.
 ![nv_gmz layout](doc/nv_gmz_layout.png)
 
 The rest of the macro (pass device, divider, bias, soft-start, power-good, shifters and the
-sequencer) is not drawn yet, so the macro's area is not known.
+sequencer) is not drawn yet. Section 9 of the datasheet estimates the macro at 0.09 mm2 from the
+device areas of those cells.
 
-## 5. Use
+## 5. Model, Logic and Flow
+
+model/navela_model.sv models the regulator in real variables, advanced by backward Euler at a
+fixed step: the amplifier's two stages with their gm, output resistance and Miller capacitor, the
+pass device as a current table, the GATE and FB capacitances, the divider, the Gm(s) cell as
+K C1 s/(1 + s tau), the output capacitor with its ESR, and enough of the bias, soft-start and
+power-good comparator for the sequencer to wake it. The model bench, tools/model_bench.py, runs
+the block decks of model/decks and benches/loadstep.sp on the extracted core at each corner,
+turns the block runs into parameters with tools/model_params.py, runs the model's load step in
+Icarus and prints both undershoots. It writes no cache. The model's loop zero,
+1/(2 pi R_top K C1), is held by its own row, model_zero.
+
+tb/nv_seq_tb.sv is a self-checking bench around the model and rtl/nv_seq.sv. It wakes the
+regulator from EN, holds PG through one low sample of pg_cmp, drops it on two, pulls EN low in
+every state, re-enables with VOUT still charged and keeps pg_cmp low for 150 cycles.
+tb/nv_seq_reset_tb.sv fails on any unknown sequencer output after reset, on the RTL and on the
+synthesised netlist with the kit's functional cell models. tools/logic_bench.py runs both.
+
+The OpenROAD flow reads build/seq/nv_seq.v, the netlist that the transistor decks simulate,
+through SYNTH_NETLIST_FILES. It runs no synthesis of its own and keeps all 42 logic cells with
+their names and sizes. The flow changes the netlist in five ways. It replaces the Yosys clock
+buffer (clkbuf_2) with a clock tree of three clkbuf_8 and one clkbuf_1 dummy load. It drives the
+constant input of the first EN flop from a conb_1 tie cell. It puts a clkdlybuf4s15_1 buffer at
+each of the five data ports, and adds one buf_4 on an internal net during placement and one
+dlygate4sd3_1 hold buffer on the reset net. Finally it places 16 tap cells and 140 fill cells.
+The decks simulate the Yosys netlist without these cells, so only the flow times the routed
+layout. It times the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with
+a 5% derate.
+
+## 6. Use
 
 Navela needs the tools of the chip machine image: ngspice, xschem, Yosys, Magic, Netgen, KLayout,
-Python 3 with pytest, matplotlib and the klayout module, the SKY130 kit under $PDK_ROOT, and `signoff`, the sign-off command that judges every row of
+Icarus Verilog, OpenROAD with the OpenROAD flow scripts under $FLOW_HOME, Python 3 with pytest,
+NumPy, matplotlib and the klayout module, the SKY130 kit under $PDK_ROOT, and `signoff`, the sign-off command that judges every row of
 signoff/navela.toml. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF
 OPEN means that every failure is on the list in signoff/pending.
 
@@ -125,7 +166,8 @@ Two commands set everything up on a fresh machine.
 |------------------|--------------------------------------------------------------------------------------|
 | `make sim`       | builds the cells, layouts and sequencer, then runs the whole regulator waking at tt   |
 | `make test`      | builds everything, runs the script tests and `signoff run` on each configuration      |
-| `make plots`     | redraws the plots of sections 3 and 4 from the loopgain and gmz benches and the layouts |
+| `make plots`     | redraws the plots of the README and the datasheet from single runs at tt and the layouts |
+| `make flow`      | runs the sequencer through the OpenROAD flow into build/flow and prints its figures    |
 | `make crossings` | runs each block's shortest bench and the wake at the five range crossings (about 30 minutes) |
 
 The last line of `make test` counts the configurations whose verdict is SIGNOFF PASS or OPEN as
@@ -133,7 +175,7 @@ passed, and the lines before it print the open items of signoff/pending.
 
 EN must be low while VLOGIC ramps up.
 
-## 6. Files
+## 7. Files
 
 The sources are laid out as follows.
 
@@ -144,6 +186,11 @@ The sources are laid out as follows.
 | cells/navela_ldo.spice| hand-written assembly of the leaf cells                              |
 | layout/*.tcl          | Magic scripts of the drawn cells nv_ea and nv_gmz                    |
 | rtl/nv_seq.sv         | wake-up sequencer                                                    |
+| model/navela_model.sv | real-number model of the regulator                                   |
+| model/decks/          | block runs that give the model its parameters                        |
+| tb/                   | SystemVerilog benches of the model and the sequencer                 |
+| flow/                 | the sequencer through the stock OpenROAD flow (flow/run.sh)           |
+| mk/flow.mk            | `make flow`, the flow into build/flow with its three figures          |
 | mk/seq.mk             | Yosys synthesis to sky130_fd_sc_hd and conversion to kit SPICE cells |
 | mk/layout.mk          | Magic runs of the layout scripts into build/layout                   |
 | benches/*.sp          | ngspice benches, one per row                                         |
@@ -151,4 +198,4 @@ The sources are laid out as follows.
 | signoff/              | sign-off configurations, locked limits and the pending list          |
 | crossings/            | configuration of the range crossings run by `make crossings`         |
 | tests/                | script tests; tests/cases holds their inputs and the planted faults  |
-| doc/                  | design review, design notes and plots                                |
+| doc/                  | datasheet, design review, design notes and plots                     |
