@@ -416,7 +416,9 @@ seq           each      3.4 min       720 us
 whole run     all       17.8 min      every bench
 ============  ========  ============  =====================
 
-With the first drawn nv_gmz of 523 extracted MOS a wake run took 20 minutes and the cycle 29.
+The whole of .ci/run on a clean clone of commit 8ae0808, with the model, logic and flow benches
+and the three planted faults added, took 25.7 minutes, with the three configurations run side by
+side. With the first drawn nv_gmz of 523 extracted MOS a wake run took 20 minutes and the cycle 29.
 The wake and cycle runs take a 0.2 us maximum step. With gear integration the sequencer bench
 gave the same sequence at 0.5, 1 and 2 us maximum steps in the same time, because the solver
 steps finely through every clock edge whatever the cap, so the cap was left as it was.
