@@ -129,6 +129,10 @@ module navela_model (
             end
         end
         $fclose(file);
+        if (pass_points < 2 || pass_points > 32) begin
+            $display("navela_model: pass_points %0d lies outside 2 to 32", pass_points);
+            $fatal(1);
+        end
     endtask
 
     // ------------------------------------------------------------------
