@@ -2,6 +2,7 @@
 * aux.sp  Gm(s) boost loop gain by bidirectional injection
 * ======================================================================
 .include build/cells/nv_gmz.spice
+.include build/cells/nv_div.spice
 
 .param vout_dc = 1.8
 
@@ -25,10 +26,10 @@ XBIAS ib ref_n 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=1.5 L=8 nf=1 mult=1 m=1
 VOUT_SRC vout_src 0 {vout_dc}
 ROUT_SRC vout_src vout 10
 XGMZ vdd 0 vout fb ib en enb nv_gmz
-XTOP_A vout top 0 sky130_fd_pr__res_high_po_0p35 L=49.3 mult=1 m=1
-XTOP_B top fb 0 sky130_fd_pr__res_high_po_0p35 L=49.3 mult=1 m=1
-XBOT fb 0 0 sky130_fd_pr__res_high_po_0p35 L=49.3 mult=1 m=1
+XDIV vout 0 pgtap fb nv_div
 XEA vdd fb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=7 L=4 nf=1 mult=1 m=1
+* Power-good comparator's two W=5 L=2 input gates
+XPG 0 pgtap 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=5 L=4 nf=1 mult=1 m=1
 
 * ----------------------------------------------------------------------
 * Loop probe

@@ -2,6 +2,7 @@
 * gmz.sp  Gm(s) cell transfer, DC current and supply current
 * ======================================================================
 .include build/cells/nv_gmz.spice
+.include build/cells/nv_div.spice
 
 .param vout_dc = 1.8
 
@@ -33,20 +34,21 @@ VFB_HELD fb_held 0 dc 0.6 ac 0
 XHELD vin_held 0 vout fb_held ib_held en enb nv_gmz
 
 * ----------------------------------------------------------------------
-* Cell on the real divider and error amplifier gate, and the divider alone
+* Cell on the divider and error amplifier gate, and the divider alone
 * ----------------------------------------------------------------------
+* Each divider carries the power-good comparator's two W=5 L=2 input gates at PGTAP
 XDIV vdd 0 vout fb_cell ib_div en enb nv_gmz
 VSENSE fb_cell fb_div 0
-XTOP_DIV_A vout top_div 0 sky130_fd_pr__res_high_po_0p35 L=49.3 mult=1 m=1
-XTOP_DIV_B top_div fb_div 0 sky130_fd_pr__res_high_po_0p35 L=49.3 mult=1 m=1
-XBOT_DIV fb_div 0 0 sky130_fd_pr__res_high_po_0p35 L=49.3 mult=1 m=1
+XDIV_DIV vout 0 pgtap_div fb_div nv_div
 XEA_DIV vdd fb_div vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=7 L=4 nf=1 mult=1 m=1
+XPG_DIV 0 pgtap_div 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=5 L=4 nf=1 mult=1 m=1
 
-XTOP_REF_A vout top_ref 0 sky130_fd_pr__res_high_po_0p35 L=49.3 mult=1 m=1
-XTOP_REF_B top_ref fb_ref 0 sky130_fd_pr__res_high_po_0p35 L=49.3 mult=1 m=1
-XBOT_REF fb_ref bot_ref 0 sky130_fd_pr__res_high_po_0p35 L=49.3 mult=1 m=1
+* Sense the string current at its top: ngspice joins any node named GND,
+* the divider's bottom port too, to ground
+VDIV_REF vout top_ref 0
+XDIV_REF top_ref 0 pgtap_ref fb_ref nv_div
 XEA_REF vdd fb_ref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=7 L=4 nf=1 mult=1 m=1
-VDIV_REF bot_ref 0 0
+XPG_REF 0 pgtap_ref 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=5 L=4 nf=1 mult=1 m=1
 
 * ----------------------------------------------------------------------
 * Cell output admittance, FB driven with VOUT quiet
@@ -73,7 +75,8 @@ set wr_vecnames
 op
 let idc_na = i(vfb_held)*1e9
 let iq_ua = i(vmeas_held)*1e6
-let rtop_kohm = (v(vout) - v(fb_ref))/i(vdiv_ref)/1e3
+* R_top = R_A + R_B of the divider alone
+let rtop_kohm = (v(top_ref) - v(fb_ref))/i(vdiv_ref)/1e3
 print idc_na iq_ua rtop_kohm
 
 * I_FB/VOUT against an ideal capacitor, and the FB transfer against the divider alone
@@ -85,7 +88,8 @@ let lag_deg = -180/pi*cph(ceff)
 let ratio = v(fb_div)/v(fb_ref)
 let ratio_deg = 180/pi*cph(ratio)
 meas ac gmz_c_pf find cmag_pf at=10k
-let fz_khz = 1/(2*pi*100k*gmz_c_pf*1e-12)/1e3
+* Zero from the corner's own R_top
+let fz_khz = 1/(2*pi*op1.rtop_kohm*1e3*gmz_c_pf*1e-12)/1e3
 let half_power = gmz_c_pf/sqrt(2)
 meas ac pole_hz when cmag_pf=$&half_power fall=1
 let gmz_pole_mhz = pole_hz/1e6
