@@ -30,19 +30,28 @@ cpg       pg_cmp   0    5f
 set num_threads=1
 * Keep every node, and add the step source's current for the datasheet curve
 save all @istep[current]
-tran 10n 130u 0 20n
-meas tran v_before avg v(vout) from=40u to=50u
-meas tran v_min    min v(vout) from=50u to=90u
-meas tran v_heavy  avg v(vout) from=85u to=90u
-meas tran v_max    max v(vout) from=90u to=130u
-let undershoot = (v_before-v_min)*1000
-let overshoot  = (v_max-v_heavy)*1000
+* Run to 240 us, where the slow return to the light-load level after the release comes within
+* 0.1 mV at ff_hot (about 40 us time constant); the steps before 130 us are those of a 130 us run
+tran 10n 240u 0 20n
+meas tran v_before avg v(vout) from=40u  to=50u
+meas tran v_min    min v(vout) from=50u  to=90u
+meas tran v_max    max v(vout) from=90u  to=240u
+meas tran v_light  avg v(vout) from=230u to=240u
+let undershoot   = (v_before-v_min)*1000
+let overshoot    = (v_max-v_light)*1000
+let settle_error = (v_light-v_before)*1000
 * Print no figure unless the output regulated before the step
 if abs(v_before-1.8) > 0.054
   echo "loadstep: output not regulated before the step"
 else
   echo "undershoot_mv = $&undershoot"
-  echo "overshoot_mv = $&overshoot"
+  echo "settle_error_mv = $&settle_error"
+  * Take the overshoot against the settled light-load level only, so a slow tail cannot pose as one
+  if abs(settle_error) > 0.1
+    echo "loadstep: output not within 0.1 mV of its light-load level by 240 us"
+  else
+    echo "overshoot_mv = $&overshoot"
+  end
 end
 
 * Datasheet curve from 40 to 130 us
