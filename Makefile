@@ -60,7 +60,7 @@ $(KIT_CELLS):
 sim: all
 	signoff sim signoff/navela.toml wake --corner tt
 
-# Datasheet plots from the loop gain, Gm(s), load step, wake and PSRR benches at tt, and the drawn cells
+# Datasheet plots from the loop gain, Gm(s), load step, wake, PSRR and noise benches at tt, and the drawn cells
 SIM_RUNS    := $(BUILD)/signoff/navela.sim
 # PSRR runs at 2.4 V through its rows' at
 PSRR_CORNER := tt_vdd_2.4
@@ -72,11 +72,13 @@ plots: all
 	-signoff sim signoff/navela.toml loadstep --corner tt --samples 0
 	-signoff sim signoff/navela.toml wake --corner tt --samples 0
 	-signoff sim signoff/navela.toml psrr --corner tt --samples 0
+	-signoff sim signoff/navela.toml noise --corner tt --samples 0
 	$(PYTHON) tools/plots.py loop $(SIM_RUNS).loopgain/spec/loopgain/tt/loopgain.dat doc/loop_gain.png
 	$(PYTHON) tools/plots.py gmz $(SIM_RUNS).gmz/spec/gmz/tt/gmz_response.dat doc/gmz_response.png
 	$(PYTHON) tools/plots.py loadstep $(SIM_RUNS).loadstep/spec/loadstep/tt/loadstep.dat doc/load_step.png
 	$(PYTHON) tools/plots.py wake $(SIM_RUNS).wake/spec/wake/tt/wake.dat doc/wake.png
 	$(PYTHON) tools/plots.py psrr $(SIM_RUNS).psrr/spec/psrr/$(PSRR_CORNER)/psrr.dat doc/psrr.png
+	$(PYTHON) tools/plots.py noise $(SIM_RUNS).noise/spec/noise/tt/noise.dat doc/noise.png
 	$(foreach cell,$(DRAWN_CELLS),$(PYTHON) tools/layout_plot.py $(LAYOUT_BUILD)/$(cell).gds doc/$(cell)_layout.png --width 900;)
 
 # ----------------------------------------------------------------------

@@ -2,6 +2,7 @@
 # test_plots.py  Tests of the datasheet plot script
 # ======================================================================
 
+import math
 import pathlib
 import subprocess
 import sys
@@ -45,7 +46,7 @@ def test_loop_columns_in_order():
     assert phase_plain == (-90.0, -170.0, -200.0)
 
 
-@pytest.mark.parametrize("kind", ["loadstep", "wake", "psrr"])
+@pytest.mark.parametrize("kind", ["loadstep", "wake", "psrr", "noise"])
 def test_bench_plot_written(tmp_path, kind):
     target = tmp_path / f"{kind}.png"
     result = run(kind, CASES / f"plots_{kind}.dat", target)
@@ -73,6 +74,20 @@ def test_psrr_read_on_log_frequency():
     frequency, rejection = plots.psrr_curves(CASES / "plots_psrr.dat")
     assert plots.value_at(frequency, rejection, 1e3) == 51.4
     assert plots.value_at(frequency, rejection, 10 ** 4.5) == pytest.approx((45.0 + 29.7) / 2)
+
+
+def test_noise_integrated_as_power_law():
+    # 1/f from 1000 nV/rtHz at 10 Hz to 100 at 1 kHz, then flat to 100 kHz:
+    # 1e7 ln(100) + 1e4 (1e5 - 1e3) nV^2 under the curve
+    frequency, density = plots.noise_curves(CASES / "plots_noise.dat")
+    assert plots.value_at(frequency, density, 1e3) == 100.0
+    expected = math.sqrt(1e7 * math.log(100) + 1e4 * 99e3)
+    assert plots.integrated_noise(frequency, density) == pytest.approx(expected, rel=1e-6)
+    assert plots.integrated_noise(frequency[:3], density[:3]) == pytest.approx(math.sqrt(1e7 * math.log(100)))
+
+
+def test_noise_frequency_labels():
+    assert [plots.hertz(value) for value in (10.0, 1e3, 1e5, 2.5e6)] == ["10 Hz", "1 kHz", "100 kHz", "2.5 MHz"]
 
 
 # ----------------------------------------------------------------------
@@ -103,6 +118,11 @@ def test_wrong_kind_fails(tmp_path):
     ("wake",     "plots_wake_short.dat",       "columns"),
     ("psrr",     "plots_psrr_short.dat",       "no data"),
     ("wake",     "plots_loadstep.dat",         "columns"),
+    ("noise",    "plots_noise_short.dat",      "no data"),
+    ("noise",    "plots_noise_garbled.dat",    "not a number"),
+    ("noise",    "plots_noise_negative.dat",   "not a positive number"),
+    ("noise",    "plots_noise_nan.dat",        "not a positive number"),
+    ("noise",    "plots_noise_reversed.dat",   "does not rise"),
 ])
 def test_bad_bench_data_fails(tmp_path, kind, case, message):
     target = tmp_path / f"{kind}.png"

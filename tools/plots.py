@@ -11,6 +11,7 @@
     loadstep  LOADSTEP.DAT      benches/loadstep.sp, time, VOUT, load current in mA, 40 to 130 us
     wake      WAKE.DAT          benches/wake.sp, time, EN, bias_en, ss_rel, pg_cmp, PG, VOUT
     psrr      PSRR.DAT          benches/psrr.sp, frequency, PSRR in dB
+    noise     NOISE.DAT         benches/noise.sp, frequency, output noise density in nV/sqrt(Hz)
 
 Every file but LOOPGAIN.DAT opens with one line of vector names.
 """
@@ -22,6 +23,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+import matplotlib.ticker  # noqa: E402
 
 
 # ----------------------------------------------------------------------
@@ -71,6 +73,17 @@ def psrr_curves(path):
     return read_columns(path, 2, skip=1)
 
 
+def noise_curves(path):
+    """Frequency and output noise density in nV/sqrt(Hz), both rising and positive."""
+    frequency, density = read_columns(path, 2, skip=1)
+    if any(high <= low for low, high in zip(frequency, frequency[1:])):
+        raise SystemExit(f"{path}: frequency does not rise")
+    # A fully-on kit nfet can give negative thermal noise, and ngspice then writes a low or nan density
+    if not all(math.isfinite(value) and value > 0 for value in frequency + density):
+        raise SystemExit(f"{path}: frequency or density not a positive number")
+    return frequency, density
+
+
 # ----------------------------------------------------------------------
 # Points marked on the figures
 # ----------------------------------------------------------------------
@@ -102,6 +115,29 @@ def value_at(frequency, values, target):
             share = math.log(target / low) / math.log(high / low) if high > low else 0.0
             return values[index - 1] + share * (values[index] - values[index - 1])
     raise SystemExit(f"{target:g} Hz lies outside {frequency[0]:g} to {frequency[-1]:g} Hz")
+
+
+def hertz(frequency):
+    """Frequency as 10 Hz, 1 kHz or 100 kHz."""
+    for scale, unit in ((1e6, "MHz"), (1e3, "kHz")):
+        if frequency >= scale:
+            return f"{frequency / scale:.3g} {unit}"
+    return f"{frequency:.3g} Hz"
+
+
+def integrated_noise(frequency, density):
+    """Root of the integrated density squared, as ngspice integrates it: a power law between points."""
+    total = 0.0
+    for index in range(1, len(frequency)):
+        low, high = frequency[index - 1], frequency[index]
+        start, end = density[index - 1] ** 2, density[index] ** 2
+        ratio = math.log(high / low)
+        exponent = math.log(end / start) / ratio
+        if abs(exponent + 1) < 1e-9:
+            total += start * low * ratio
+        else:
+            total += start * low / (exponent + 1) * ((high / low) ** (exponent + 1) - 1)
+    return math.sqrt(total)
 
 
 # ----------------------------------------------------------------------
@@ -208,7 +244,32 @@ def plot_psrr(source, target):
     figure.savefig(target, dpi=90)
 
 
-PLOTS = {"loop": plot_loop, "gmz": plot_gmz, "loadstep": plot_loadstep, "wake": plot_wake, "psrr": plot_psrr}
+def plot_noise(source, target):
+    frequency, density = noise_curves(source)
+    total = integrated_noise(frequency, density)
+    figure, axes = plt.subplots(figsize=(6.4, 4.8))
+    axes.loglog(frequency, density)
+    for point in (1e1, 1e3, 1e5):
+        value = value_at(frequency, density, point)
+        axes.plot([point], [value], "o", color="C3")
+        last = point == 1e5
+        axes.annotate(f"{value:.0f} nV/rtHz at {hertz(point)}", (point, value), xytext=(-8, 10) if last else (8, 0),
+                      textcoords="offset points", ha="right" if last else "left", va="center")
+    axes.text(0.97, 0.95, f"{total / 1e3:.1f} uVrms from {hertz(frequency[0])} to {hertz(frequency[-1])}",
+              transform=axes.transAxes, ha="right", va="top")
+    axes.yaxis.set_major_locator(matplotlib.ticker.LogLocator(subs=(1, 2, 5)))
+    axes.yaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
+    axes.yaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
+    axes.set_ylabel("output noise (nV/sqrt(Hz))")
+    axes.set_xlabel("frequency (Hz)")
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.set_title(f"Output noise at 10 mA into 1 uF\n({TOP_LEVEL}, noise bench)", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(target, dpi=90)
+
+
+PLOTS = {"loop": plot_loop, "gmz": plot_gmz, "loadstep": plot_loadstep, "wake": plot_wake, "psrr": plot_psrr,
+         "noise": plot_noise}
 
 
 def main(argv):
