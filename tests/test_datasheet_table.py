@@ -53,3 +53,9 @@ def test_garbled_values_fail(tmp_path):
         datasheet_table.read_values(path)
     with pytest.raises(datasheet_table.TableError):
         datasheet_table.read_values(tmp_path / "absent.csv")
+
+
+def test_every_row_has_a_view():
+    rows = datasheet_table.read_rows(ROOT / "signoff" / "navela.limits.toml", ROOT / "signoff" / "navela.toml")
+    missing = [row["name"] for row in rows if row["figure"].split(".")[0] not in datasheet_table.VIEWS]
+    assert rows and not missing

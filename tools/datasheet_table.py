@@ -24,9 +24,10 @@ VIEWS = {
     "stb": EXTRACTED_CORE, "iq": EXTRACTED_CORE, "dropout": EXTRACTED_CORE, "loadstep": EXTRACTED_CORE,
     "accuracy": EXTRACTED_CORE, "wake": EXTRACTED_CORE, "psrr": EXTRACTED_CORE, "pd": EXTRACTED_CORE,
     "cycle": EXTRACTED_CORE, "supplies": EXTRACTED_CORE, "loopgain": EXTRACTED_CORE, "ea": "extracted nv_ea",
-    "aux": "extracted nv_gmz", "gmz": "extracted nv_gmz", "bias": "schematic", "bias_line": "schematic",
-    "ss": "schematic", "pg": "schematic", "ls": "schematic", "seq": "schematic and kit cells",
-    "model": "model and extracted core", "logic": "RTL and gate netlist", "flow": "routed layout",
+    "aux": "extracted nv_gmz, schematic nv_div", "gmz": "extracted nv_gmz, schematic nv_div",
+    "bias": "schematic", "bias_line": "schematic", "ss": "schematic", "pg": "schematic", "ls": "schematic",
+    "seq": "schematic and kit cells", "model": "model and extracted core", "logic": "RTL and gate netlist",
+    "flow": "routed layout", "noise": EXTRACTED_CORE,
 }
 
 # Benches that run once, with their own conditions in place of a corner
