@@ -24,18 +24,19 @@ module navela_model (
     // them with lines of "name value" in SI units.
     real    step_ns         = 20.0;     // integration step
 
-    real    ea_gm1          = 2.96e-5;  // input pair, FB to out1
-    real    ea_ro1          = 2.46e5;   // out1 to ground
-    real    ea_c1           = 5.34e-13; // out1 to ground
+    real    ea_gm1          = 3.95e-5;  // input pair, FB to out1
+    real    ea_ro1          = 1.85e5;   // out1 to ground
+    real    ea_c1           = 1.08e-12; // out1 to ground
     real    ea_v1           = 0.824;    // out1 at balance
-    real    ea_itail        = 2.15e-6;  // input pair tail
+    real    ea_itail        = 5.94e-6;  // input pair tail
     real    ea_cc           = 2.95e-13; // Miller capacitor
     real    ea_rz           = 1.89e4;   // Miller zero resistor
     real    ea_gm2          = 4.91e-4;  // second stage, out1 to GATE
     real    ea_ro2          = 4.20e4;   // GATE to VIN
-    real    ea_i2           = 2.94e-5;  // second stage at balance
-    real    ea_i2max        = 7.48e-4;  // second stage fully on
-    real    ea_cg           = 7.14e-12; // GATE to ground, pass gate included
+    real    ea_i2           = 2.90e-5;  // second stage at balance
+    real    ea_i2max        = 7.48e-4;  // second stage at VOUT 1.65 V, its limit
+    real    ea_cg           = 2.62e-12; // GATE to ground, pass gate included
+    real    ea_cx           = 1.02e-13; // out1 to GATE beside the Miller branch
 
     real    pass_vsd        = 1.2;      // source-drain voltage of the table
     real    pass_lambda     = 0.239;    // current rise per volt of VSD
@@ -105,6 +106,7 @@ module navela_model (
             else if (name == "ea_i2")           ea_i2          = value;
             else if (name == "ea_i2max")        ea_i2max       = value;
             else if (name == "ea_cg")           ea_cg          = value;
+            else if (name == "ea_cx")           ea_cx          = value;
             else if (name == "pass_vsd")        pass_vsd       = value;
             else if (name == "pass_lambda")     pass_lambda    = value;
             else if (name == "pass_vsg_first")  pass_vsg_first = value;
@@ -168,12 +170,14 @@ module navela_model (
     // ------------------------------------------------------------------
     // Second stage and input pair
     // ------------------------------------------------------------------
+    // The second stage runs in weak inversion, so its current grows
+    // exponentially with out1 at the measured gm2 / i2; the linear law
+    // read 15% less out1 swing between the 50 uA and 10 mA gate levels.
     function real stage_two(input real out1);
-        real current;
-        current = ea_i2 + ea_gm2 * (out1 - ea_v1);
-        if (current < 0.0)      current = 0.0;
-        if (current > ea_i2max) current = ea_i2max;
-        return current;
+        real exponent;
+        exponent = ea_gm2 / ea_i2 * (out1 - ea_v1);
+        if (exponent > $ln(ea_i2max / ea_i2)) return ea_i2max;
+        return ea_i2 * $exp(exponent);
     endfunction
 
     function real tanh_limited(input real x);
@@ -210,7 +214,7 @@ module navela_model (
 
         // Second stage around the last out1
         i2 = stage_two(out1);
-        g2 = (i2 > 0.0 && i2 < ea_i2max) ? ea_gm2 : 0.0;
+        g2 = (i2 < ea_i2max) ? i2 * ea_gm2 / ea_i2 : 0.0;
 
         // Out1 held low before release, GATE pulled up while disabled
         clamp   = (bias_ready && ss_rel) ? 0.0 : 1.0e-3;
@@ -248,17 +252,18 @@ module navela_model (
         zero_b      = ea_cc / dt / zero_g;
         zero_c      = 1.0 / ea_rz / zero_g;
 
-        // out1: C1, ro1, Miller branch, input pair
-        m11 = ea_c1 / dt + 1.0 / ea_ro1 + ea_cc / dt + clamp - ea_cc / dt * zero_b;
-        m12 = -ea_cc / dt * zero_c;
+        // out1: C1, ro1, Miller branch, Cx, input pair
+        m11 = ea_c1 / dt + 1.0 / ea_ro1 + ea_cc / dt + ea_cx / dt + clamp - ea_cc / dt * zero_b;
+        m12 = -ea_cc / dt * zero_c - ea_cx / dt;
         m13 = g1 * fb_b;
-        r1  = ea_c1 / dt * out1 + ea_v1 / ea_ro1 + ea_cc / dt * (out1 - zero) + i1 + g1 * fb
-            + ea_cc / dt * zero_a - g1 * fb_a;
+        r1  = ea_c1 / dt * out1 + ea_v1 / ea_ro1 + ea_cc / dt * (out1 - zero) + ea_cx / dt * (out1 - gate)
+            + i1 + g1 * fb + ea_cc / dt * zero_a - g1 * fb_a;
 
-        // GATE: Cg, ro2 to VIN, second stage, Rz
-        m21 = g2 - zero_b / ea_rz;
-        m22 = ea_cg / dt + 1.0 / ea_ro2 + 1.0 / ea_rz + pull_up - zero_c / ea_rz;
-        r2  = ea_cg / dt * gate + vin / ea_ro2 + pull_up * vin - i2 + g2 * out1 + zero_a / ea_rz;
+        // GATE: Cg, ro2 to VIN, second stage, Rz, Cx
+        m21 = g2 - zero_b / ea_rz - ea_cx / dt;
+        m22 = ea_cg / dt + ea_cx / dt + 1.0 / ea_ro2 + 1.0 / ea_rz + pull_up - zero_c / ea_rz;
+        r2  = ea_cg / dt * gate + ea_cx / dt * (gate - out1) + vin / ea_ro2 + pull_up * vin - i2 + g2 * out1
+            + zero_a / ea_rz;
 
         // VOUT: pass, load, divider, ESR
         m32 = gmp;

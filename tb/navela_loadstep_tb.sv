@@ -30,7 +30,7 @@ module navela_loadstep_tb;
     real idle       = 50.0e-6;
     real heavy      = 10.0e-3;
 
-    real v_before, v_min, v_sum, undershoot_mv;
+    real v_before, v_min, v_sum, v_heavy, undershoot_mv;
     integer samples;
     real t;
 
@@ -66,14 +66,23 @@ module navela_loadstep_tb;
             #(fine_ns);
             if (vout < v_min) v_min = vout;
         end
-        iload = heavy;
+        // Settled level over the last 5 us at 10 mA
+        iload   = heavy;
+        v_sum   = 0.0;
+        samples = 0;
         for (t = 0.0; t < heavy_us * 1000.0; t = t + fine_ns) begin
             #(fine_ns);
             if (vout < v_min) v_min = vout;
+            if (t >= (heavy_us - 5.0) * 1000.0) begin
+                v_sum   = v_sum + vout;
+                samples = samples + 1;
+            end
         end
+        v_heavy = v_sum / samples;
 
         undershoot_mv = (v_before - v_min) * 1000.0;
         $display("model_undershoot_mv = %.4f", undershoot_mv);
+        $display("model_settled_mv = %.4f", (v_before - v_heavy) * 1000.0);
         $display("model_fz_khz = %.4f", dut.model_fz_hz / 1000.0);
         $display("model_vout_v = %.5f", v_before);
         $finish;

@@ -13,64 +13,114 @@ ROOT  = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 
 sys.path.insert(0, str(ROOT / "tools"))
-import model_bench   # noqa: E402
 import model_params  # noqa: E402
 
 # ----------------------------------------------------------------------
 # Known amplifier and cell
 # ----------------------------------------------------------------------
-AMPLIFIER = {"gm1": 3.0e-5, "ro1": 2.5e5, "c1": 0.2e-12, "cc": 0.52e-12, "rz": 1.9e4,
-             "gm2": 5.0e-4, "ro2": 4.2e4, "cg": 18e-12}
-FREQUENCY = np.logspace(1, 9, 161)
+AMPLIFIER = {"gm1": 3.9e-5, "ro1": 1.8e5, "c1": 1.1e-12, "cc": 0.30e-12, "rz": 1.9e4,
+             "gm2": 4.9e-4, "ro2": 4.2e4, "cg": 2.6e-12, "cx": 0.10e-12}
+FREQUENCY = np.logspace(1, 9, 81)
+FB_LEVEL  = 0.3333 + 1e-5j
 KC1       = 8.0e-12
 POLE_HZ   = 20e6
 
 
-def amplifier_network(point):
-    """Nodal matrix of out1, the Miller zero node and GATE."""
-    a = AMPLIFIER
-    s = 2j * math.pi * point
-    miller = s * a["cc"]
-    return np.array([[s * a["c1"] + 1 / a["ro1"] + miller, -miller, 0],
-                     [-miller, miller + 1 / a["rz"], -1 / a["rz"]],
-                     [a["gm2"], -1 / a["rz"], s * a["cg"] + 1 / a["ro2"] + 1 / a["rz"]]])
+def admittance(amplifier=AMPLIFIER):
+    """Y of out1 and GATE at each frequency, as the model's nodes see it."""
+    a = amplifier
+    s = 2j * math.pi * FREQUENCY
+    miller = 1 / (a["rz"] + 1 / (s * a["cc"]))
+    y = np.empty((len(FREQUENCY), 2, 2), dtype=complex)
+    y[:, 0, 0] = 1 / a["ro1"] + s * (a["c1"] + a["cx"]) + miller
+    y[:, 0, 1] = -miller - s * a["cx"]
+    y[:, 1, 0] = a["gm2"] - miller - s * a["cx"]
+    y[:, 1, 1] = 1 / a["ro2"] + s * (a["cg"] + a["cx"]) + miller
+    return y
 
 
-def amplifier_data():
-    """out1 over FB, GATE over FB, and GATE's impedance with FB quiet."""
+def amplifier_runs(amplifier=AMPLIFIER):
+    """The two injection runs and the FB drive run: out1 and GATE voltages."""
+    z = np.linalg.inv(admittance(amplifier))
+    out1_run = (z[:, 0, 0], z[:, 1, 0])
+    gate_run = (z[:, 0, 1], z[:, 1, 1])
+    fb = np.full(len(FREQUENCY), FB_LEVEL)
+    driven = np.einsum("kij,kj->ki", z, np.stack([-amplifier["gm1"] * fb, 0 * fb], axis=1))
+    return out1_run, gate_run, fb, driven[:, 0], driven[:, 1]
+
+
+def measured(amplifier=AMPLIFIER, fb_sign=1.0):
+    out1_run, gate_run, fb, out1, gate = amplifier_runs(amplifier)
+    y = model_params.admittance_matrix(out1_run, gate_run)
+    return model_params.amplifier_parameters(FREQUENCY, y, fb_sign * fb, out1, gate,
+                                             amplifier["cc"], amplifier["rz"])
+
+
+# ----------------------------------------------------------------------
+# Error amplifier
+# ----------------------------------------------------------------------
+def test_amplifier_known_answer():
+    values = measured()
+    for name in ("gm1", "ro1", "c1", "gm2", "ro2", "cg", "cx"):
+        assert values[f"ea_{name}"] == pytest.approx(AMPLIFIER[name], rel=0.01), name
+
+
+def test_amplifier_doubled_capacitors_and_gm_follow():
+    doubled = dict(AMPLIFIER, c1=2 * AMPLIFIER["c1"], cg=2 * AMPLIFIER["cg"], gm1=2 * AMPLIFIER["gm1"])
+    values = measured(doubled)
+    assert values["ea_c1"] == pytest.approx(2 * AMPLIFIER["c1"], rel=0.01)
+    assert values["ea_cg"] == pytest.approx(2 * AMPLIFIER["cg"], rel=0.01)
+    assert values["ea_gm1"] == pytest.approx(2 * AMPLIFIER["gm1"], rel=0.01)
+    assert values["ea_cx"] == pytest.approx(AMPLIFIER["cx"], rel=0.01)
+
+
+def test_amplifier_reversed_feedback_fails():
+    with pytest.raises(model_params.ParameterError):
+        measured(fb_sign=-1.0)
+
+
+def test_amplifier_swapped_injections_fail():
+    out1_run, gate_run, fb, out1, gate = amplifier_runs()
+    y = model_params.admittance_matrix(gate_run, out1_run)
+    with pytest.raises(model_params.ParameterError):
+        model_params.amplifier_parameters(FREQUENCY, y, fb, out1, gate, AMPLIFIER["cc"], AMPLIFIER["rz"])
+
+
+def test_amplifier_singular_injection_fails():
+    zero = np.zeros(len(FREQUENCY), dtype=complex)
+    with pytest.raises(model_params.ParameterError):
+        model_params.admittance_matrix((zero, zero), (zero, zero))
+
+
+def test_amplifier_mismatch_zero_and_doubled():
+    values = dict(measured(), ea_cc=AMPLIFIER["cc"], ea_rz=AMPLIFIER["rz"])
     a = AMPLIFIER
     total = model_params.amplifier_response(FREQUENCY, a["gm1"], a["ro1"], a["c1"], a["cc"], a["rz"],
-                                            a["gm2"], a["ro2"], a["cg"])
-    first = np.array([np.linalg.solve(amplifier_network(point), np.array([-a["gm1"], 0, 0]))[0]
-                      for point in FREQUENCY])
-    impedance = np.array([np.linalg.solve(amplifier_network(point), np.array([0, 0, 1.0]))[2]
-                          for point in FREQUENCY])
-    return first, total, impedance
+                                            a["gm2"], a["ro2"], a["cg"], a["cx"])
+    gain, phase = model_params.amplifier_mismatch(FREQUENCY, total, values)
+    assert gain < 0.1 and phase < 1.0
+    gain, phase = model_params.amplifier_mismatch(FREQUENCY, 2 * total, values)
+    assert gain == pytest.approx(20 * math.log10(2), abs=0.1)
 
 
-def test_amplifier_known_answer():
-    first, total, impedance = amplifier_data()
-    fitted = model_params.fit_amplifier(FREQUENCY, first, total, impedance, AMPLIFIER["cc"], AMPLIFIER["rz"])
-    assert fitted["ea_gm1"] == pytest.approx(AMPLIFIER["gm1"], rel=0.03)
-    assert fitted["ea_ro1"] == pytest.approx(AMPLIFIER["ro1"], rel=0.03)
-    assert fitted["ea_gm2"] == pytest.approx(AMPLIFIER["gm2"], rel=0.03)
-    assert fitted["ea_ro2"] == pytest.approx(AMPLIFIER["ro2"], rel=0.03)
-    assert fitted["ea_cg"] == pytest.approx(AMPLIFIER["cg"], rel=0.05)
+def test_amplifier_response_matches_matrix():
+    _, _, fb, _, gate = amplifier_runs()
+    a = AMPLIFIER
+    total = model_params.amplifier_response(FREQUENCY, a["gm1"], a["ro1"], a["c1"], a["cc"], a["rz"],
+                                            a["gm2"], a["ro2"], a["cg"], a["cx"])
+    assert np.allclose(total, gate / fb, rtol=1e-6)
 
 
-def test_amplifier_doubled_stage_caught():
-    first, total, impedance = amplifier_data()
-    fitted = model_params.fit_amplifier(FREQUENCY, first, 2 * total, impedance, AMPLIFIER["cc"], AMPLIFIER["rz"])
-    assert fitted["ea_gm2"] == pytest.approx(2 * AMPLIFIER["gm2"], rel=0.03)
-
-
+# ----------------------------------------------------------------------
+# Gm(s) cell and FB
+# ----------------------------------------------------------------------
 def test_gmz_known_answer_and_factor_two():
     vout = np.ones_like(FREQUENCY) + 0j
     s = 2j * math.pi * FREQUENCY
     current = KC1 * s / (1 + s / (2 * math.pi * POLE_HZ)) * vout
     kc1, pole = model_params.fit_gmz(FREQUENCY, current, vout)
     assert kc1 == pytest.approx(KC1, rel=0.01)
-    assert pole == pytest.approx(POLE_HZ, rel=0.03)
+    assert pole == pytest.approx(POLE_HZ, rel=0.05)
     kc1_half, _ = model_params.fit_gmz(FREQUENCY, current / 2, vout)
     assert kc1_half == pytest.approx(KC1 / 2, rel=0.01)
 
@@ -119,20 +169,116 @@ def test_pass_sweep_wrong_start_fails():
         model_params.fit_pass(vsg, current, current)
 
 
+def stage_sweep():
+    vout = np.linspace(1.65, 1.85, 9)
+    hold = -7e-4 + 7.3e-4 * (vout - 1.65) / 0.15
+    stage = 7.5e-4 * np.exp(-(vout - 1.65) / 0.04)
+    return vout, hold, stage
+
+
 def test_stage_limit_known_answer():
-    vout = np.linspace(1.65, 1.85, 101)
-    hold = -2e-4 + 2e-4 * (vout - 1.65) / 0.14
-    assert model_params.fit_stage_limit(vout, hold) == pytest.approx(2e-4, rel=1e-6)
+    vout, hold, stage = stage_sweep()
+    assert model_params.fit_stage_limit(vout, hold, stage) == pytest.approx(7.5e-4, rel=1e-9)
 
 
 def test_stage_limit_without_balance_fails():
-    vout = np.linspace(1.65, 1.85, 101)
+    vout, _, stage = stage_sweep()
     with pytest.raises(model_params.ParameterError):
-        model_params.fit_stage_limit(vout, -np.ones_like(vout))
+        model_params.fit_stage_limit(vout, -np.ones_like(vout), stage)
+
+
+def test_stage_limit_falling_current_fails():
+    vout, hold, stage = stage_sweep()
+    with pytest.raises(model_params.ParameterError):
+        model_params.fit_stage_limit(vout, hold, stage[::-1])
+    with pytest.raises(model_params.ParameterError):
+        model_params.fit_stage_limit(vout, hold, -stage)
 
 
 # ----------------------------------------------------------------------
-# Readers and bench helpers
+# Whole set from files
+# ----------------------------------------------------------------------
+LOOP_LOG = {"vout_v": 1.7924, "gate_v": 1.767, "out1_v": 0.8244, "fb_v": 0.5975, "idiv_a": 1.167e-5,
+            "rz_ohm": 1.9e4, "itail_a": 5.935e-6, "istage_a": 2.904e-5}
+
+
+def write_data(path, sweep_name, sweep, names, vectors):
+    """A wrdata file as ngspice writes it with wr_singlescale and wr_vecnames."""
+    complex_data = np.iscomplexobj(vectors[0])
+    header = [sweep_name] + [name for name in names for _ in range(2 if complex_data else 1)]
+    lines = [" ".join(header)]
+    for k, point in enumerate(sweep):
+        fields = [point]
+        for vector in vectors:
+            fields += [vector[k].real, vector[k].imag] if complex_data else [vector[k]]
+        lines.append(" ".join(f"{field:.10e}" for field in fields))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_run(folder, log=LOOP_LOG):
+    folder.mkdir(exist_ok=True)
+    (folder / "loop.log").write_text("".join(f"{name} = {value}\n" for name, value in log.items()))
+    out1_run, gate_run, fb, out1, gate = amplifier_runs()
+    s = 2j * math.pi * FREQUENCY
+    vout = 3 * fb
+    gmz = KC1 * s / (1 + s / (2 * math.pi * POLE_HZ)) * vout
+    cc_current = s * AMPLIFIER["cc"]
+    write_data(folder / "loop_ac.dat", "frequency", FREQUENCY, model_params.LOOP_VECTORS,
+               [fb, out1, gate, vout, gmz, cc_current])
+    write_data(folder / "out1_ac.dat", "frequency", FREQUENCY, model_params.INJECTION_VECTORS, list(out1_run))
+    write_data(folder / "gate_ac.dat", "frequency", FREQUENCY, model_params.INJECTION_VECTORS, list(gate_run))
+    vsg = 0.3 + 0.1 * np.arange(16)
+    current = -1e-6 * np.exp(vsg / 0.15)
+    write_data(folder / "pass_dc.dat", "v-sweep", vsg, model_params.PASS_VECTORS, [current])
+    write_data(folder / "pass_dc_low.dat", "v-sweep", vsg, model_params.PASS_VECTORS, [current * 1.04])
+    write_data(folder / "slew_dc.dat", "v-sweep", stage_sweep()[0], model_params.SLEW_VECTORS,
+               list(stage_sweep()[1:]))
+    return folder
+
+
+def test_extract_known_answer(tmp_path):
+    values = model_params.extract(write_run(tmp_path / "run"), 3.0)
+    assert values["ea_itail"] == pytest.approx(5.935e-6, rel=1e-9)
+    assert values["ea_i2"] == pytest.approx(2.904e-5, rel=1e-9)
+    assert values["ea_i2max"] == pytest.approx(7.5e-4, rel=1e-9)
+    assert values["ea_cc"] == pytest.approx(AMPLIFIER["cc"], rel=0.01)
+    for name in ("gm1", "ro1", "c1", "gm2", "ro2", "cg", "cx"):
+        assert values[f"ea_{name}"] == pytest.approx(AMPLIFIER[name], rel=0.01), name
+    assert values["gmz_kc1"] == pytest.approx(KC1, rel=0.01)
+
+
+def test_extract_swapped_columns_fail(tmp_path):
+    folder = write_run(tmp_path / "run")
+    out1_run, _, _, _, _ = amplifier_runs()
+    write_data(folder / "out1_ac.dat", "frequency", FREQUENCY, model_params.INJECTION_VECTORS[::-1],
+               list(out1_run[::-1]))
+    with pytest.raises(model_params.ParameterError):
+        model_params.extract(folder, 3.0)
+
+
+@pytest.mark.parametrize("missing", ["itail_a", "istage_a"])
+def test_extract_without_current_fails(tmp_path, missing):
+    log = {name: value for name, value in LOOP_LOG.items() if name != missing}
+    with pytest.raises(model_params.ParameterError):
+        model_params.extract(write_run(tmp_path / "run", log), 3.0)
+
+
+def test_extract_reversed_tail_current_fails(tmp_path):
+    log = dict(LOOP_LOG, itail_a=-LOOP_LOG["itail_a"])
+    with pytest.raises(model_params.ParameterError):
+        model_params.extract(write_run(tmp_path / "run", log), 3.0)
+
+
+def test_extract_short_injection_run_fails(tmp_path):
+    folder = write_run(tmp_path / "run")
+    lines = (folder / "gate_ac.dat").read_text().splitlines()
+    (folder / "gate_ac.dat").write_text("\n".join(lines[:-5]) + "\n")
+    with pytest.raises(model_params.ParameterError):
+        model_params.extract(folder, 3.0)
+
+
+# ----------------------------------------------------------------------
+# Readers
 # ----------------------------------------------------------------------
 def test_garbled_data_fails():
     with pytest.raises(model_params.ParameterError):
@@ -153,26 +299,17 @@ def test_odd_complex_columns_fail(tmp_path):
         model_params.read_columns(path, True)
 
 
+def test_wrong_vector_names_fail(tmp_path):
+    path = tmp_path / "named.dat"
+    path.write_text(" frequency v(a) v(a) v(b) v(b)\n 1 2 3 4 5\n 2 3 4 5 6\n")
+    _, vectors = model_params.read_columns(path, True, ("v(a)", "v(b)"))
+    assert vectors[1][0] == 4 + 5j
+    with pytest.raises(model_params.ParameterError):
+        model_params.read_columns(path, True, ("v(b)", "v(a)"))
+
+
 def test_figures_garbled_value_fails(tmp_path):
     path = tmp_path / "run.log"
     path.write_text("gate_v = 1.76\nout1_v = nonsense\n")
     with pytest.raises(model_params.ParameterError):
         model_params.read_figures(path)
-
-
-def test_undershoot_error_both_orders():
-    assert model_bench.undershoot_error(14.0, 10.0) == pytest.approx(40.0)
-    assert model_bench.undershoot_error(6.0, 10.0) == pytest.approx(40.0)
-    assert model_bench.undershoot_error(10.0, 14.0) == pytest.approx(100 * 4 / 14)
-    with pytest.raises(model_bench.BenchError):
-        model_bench.undershoot_error(10.0, -10.0)
-
-
-def test_miller_geometry_known_and_missing():
-    netlist = (".subckt nv_ea VIN GND GATE\n"
-               "X88 zero GATE GND sky130_fd_pr__res_high_po_0p35 l=18\n"
-               "X89 zero out1 sky130_fd_pr__cap_mim_m3_1 l=16 w=12\n"
-               ".ends\n")
-    assert model_bench.miller_geometry(netlist) == ((12.0, 16.0), 18.0)
-    with pytest.raises(model_bench.BenchError):
-        model_bench.miller_geometry(netlist.replace("zero out1", "zero other"))

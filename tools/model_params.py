@@ -4,10 +4,13 @@
 # ======================================================================
 """Reads the data of the model's block runs and writes its parameters.
 
+Each parameter comes from its own measurement: an operating point, a DC
+sweep or an AC run. None is fitted.
+
     model_params.py RUN_FOLDER PARAMETER_FILE --vdd 3.0
 
-RUN_FOLDER holds loop.log, loop_ac.dat, gate_ac.dat, pass_dc.dat,
-pass_dc_low.dat and slew_dc.dat from model/decks.
+RUN_FOLDER holds loop.log, loop_ac.dat, out1_ac.dat, gate_ac.dat,
+pass_dc.dat, pass_dc_low.dat and slew_dc.dat from model/decks.
 """
 
 import argparse
@@ -21,14 +24,20 @@ import numpy as np
 # ----------------------------------------------------------------------
 # Constants
 # ----------------------------------------------------------------------
-SUBTHRESHOLD_SLOPE = 1.4       # n of the input pair
-THERMAL_VOLTAGE    = 0.02585   # kT/q at 27 C
-PASS_VSG_FIRST     = 0.3       # table start, as pass.sp sweeps
-PASS_VSG_STEP      = 0.1
-PASS_VSD_RAISE     = 0.2       # second sweep's extra VSD
-GMZ_FREQUENCY      = 1.0e4     # K C1 read here
-FB_FREQUENCY       = 1.0e6     # FB capacitance read here
-LOW_FREQUENCY      = 10.0      # DC gains read here
+PASS_VSG_FIRST        = 0.3       # table start, as pass.sp sweeps
+PASS_VSG_STEP         = 0.1
+PASS_VSD_RAISE        = 0.2       # second sweep's extra VSD
+GMZ_FREQUENCY         = 1.0e4     # K C1 and Cc read here
+FB_FREQUENCY          = 1.0e6     # FB capacitance read here
+LOW_FREQUENCY         = 10.0      # conductances and gm read here
+CAPACITANCE_FREQUENCY = 1.0e5     # out1 and GATE capacitances read here
+
+# Vectors of the block runs' data files, as model/decks writes them
+LOOP_VECTORS      = ("v(xcore.fb)", "v(xcore.xea.out1)", "v(gate)", "v(vsense)",
+                     "v.xcore.vgmz_sense#branch", "i(vcc_test)")
+INJECTION_VECTORS = ("v(xcore.xea.out1)", "v(gate)")
+PASS_VECTORS      = ("i(vout_src)",)
+SLEW_VECTORS      = ("i(vhold)", "v.xcore.xea.vstage_probe#branch")
 
 
 class ParameterError(Exception):
@@ -56,12 +65,20 @@ def read_figures(path):
     return figures
 
 
-def read_columns(path, complex_vectors):
-    """wrdata file: the sweep and each vector, complex ones as pairs."""
+def read_columns(path, complex_vectors, names=None):
+    """wrdata file: the sweep and each vector, complex ones as pairs.
+
+    names, if given, are the vectors the header must list, in order.
+    """
     try:
         lines = Path(path).read_text().splitlines()
     except OSError as error:
         raise ParameterError(f"cannot read {path}: {error}") from error
+    if names is not None:
+        header = [field.lower() for field in (lines[0].split() if lines else [])[1:]]
+        expected = [name.lower() for name in names for _ in range(2 if complex_vectors else 1)]
+        if header != expected:
+            raise ParameterError(f"{path}: vectors {' '.join(header)}, not {' '.join(expected)}")
     rows = []
     for line in lines[1:]:
         if not line.strip():
@@ -112,73 +129,90 @@ def first_crossing(frequency, values, level):
 # ----------------------------------------------------------------------
 # Error amplifier
 # ----------------------------------------------------------------------
-def amplifier_response(frequency, gm1, ro1, c1, cc, rz, gm2, ro2, cg):
+# Every amplifier parameter is measured, none is fitted. The two current
+# injections of loop.sp give the admittance matrix of out1 and GATE with
+# FB quiet, and the FB drive then gives the input pair's short-circuit
+# current. The model's nodes are the same two, so each entry maps to one
+# parameter:
+#   Y11 = 1/ro1 + s C1 + Ycc + s Cx     Y12 = -Ycc - s Cx
+#   Y21 = gm2 - Ycc - s Cx              Y22 = 1/ro2 + s Cg + Ycc + s Cx
+# with Ycc the drawn Miller capacitor in series with its zero resistor,
+# and Cx the direct out1 to GATE capacitance (second stage Cgd, wiring).
+def admittance_matrix(out1_run, gate_run):
+    """Y of (out1, GATE) from unit injections into out1 and into GATE."""
+    impedance = np.empty((len(out1_run[0]), 2, 2), dtype=complex)
+    impedance[:, 0, 0], impedance[:, 1, 0] = out1_run
+    impedance[:, 0, 1], impedance[:, 1, 1] = gate_run
+    determinant = impedance[:, 0, 0] * impedance[:, 1, 1] - impedance[:, 0, 1] * impedance[:, 1, 0]
+    if np.any(np.abs(determinant) == 0):
+        raise ParameterError("injection runs give a singular impedance matrix")
+    return np.linalg.inv(impedance)
+
+
+def amplifier_parameters(frequency, admittance, fb, out1, gate, cc, rz):
+    """gm, ro and capacitances of the two stages from the admittance matrix.
+
+    Conductances and transconductances are read at LOW_FREQUENCY,
+    capacitances at CAPACITANCE_FREQUENCY, above the output's load pole
+    and below the current mirror's pole.
+    """
+    if cc <= 0 or rz <= 0:
+        raise ParameterError(f"Miller capacitor {cc:g} F or zero resistor {rz:g} ohm is not positive")
+
+    def entry(row, column, point):
+        return value_at(frequency, admittance[:, row, column], point)
+
+    omega = 2 * math.pi * CAPACITANCE_FREQUENCY
+    miller = 1 / (rz + 1 / (1j * omega * cc))
+    cx = -(entry(0, 1, CAPACITANCE_FREQUENCY) + miller).imag / omega
+    c1 = (entry(0, 0, CAPACITANCE_FREQUENCY) - miller).imag / omega - cx
+    cg = (entry(1, 1, CAPACITANCE_FREQUENCY) - miller).imag / omega - cx
+    ro1 = 1 / entry(0, 0, LOW_FREQUENCY).real
+    ro2 = 1 / entry(1, 1, LOW_FREQUENCY).real
+    gm2 = entry(1, 0, LOW_FREQUENCY).real
+
+    # Input pair: the current its FB drive sources into out1 with both nodes as run
+    source = np.einsum("kij,kj->ki", admittance, np.stack([out1, gate], axis=1))
+    gm1 = -(value_at(frequency, source[:, 0], LOW_FREQUENCY) / value_at(frequency, fb, LOW_FREQUENCY)).real
+
+    values = {"ea_gm1": gm1, "ea_ro1": ro1, "ea_c1": c1, "ea_gm2": gm2, "ea_ro2": ro2, "ea_cg": cg, "ea_cx": cx}
+    for name in ("ea_gm1", "ea_ro1", "ea_c1", "ea_gm2", "ea_ro2", "ea_cg"):
+        if not values[name] > 0:
+            raise ParameterError(f"{name} = {values[name]:g} is not positive")
+    if cx < -0.01 * cc:
+        raise ParameterError(f"out1 to GATE capacitance {cx:g} F is negative")
+    return values
+
+
+def amplifier_response(frequency, gm1, ro1, c1, cc, rz, gm2, ro2, cg, cx=0.0):
     """GATE over FB of the two-stage Miller amplifier, as in the model."""
     response = []
     for point in np.atleast_1d(frequency):
         s = 2j * math.pi * point
         miller = s * cc
         matrix = np.array([
-            [s * c1 + 1 / ro1 + miller, -miller,           0],
-            [-miller,                   miller + 1 / rz,   -1 / rz],
-            [gm2,                       -1 / rz,           s * cg + 1 / ro2 + 1 / rz]])
+            [s * (c1 + cx) + 1 / ro1 + miller, -miller,         -s * cx],
+            [-miller,                          miller + 1 / rz, -1 / rz],
+            [gm2 - s * cx,                     -1 / rz,         s * (cg + cx) + 1 / ro2 + 1 / rz]])
         drive = np.array([-gm1, 0, 0])
         response.append(np.linalg.solve(matrix, drive)[2])
     return np.array(response)
 
 
-def fit_amplifier(frequency, first_stage, total, gate_impedance, cc, rz):
-    """gm, ro and capacitances that fit the measured GATE over FB.
+def amplifier_mismatch(frequency, total, parameters):
+    """Largest gain (dB) and phase (degrees) gap of the model's GATE over FB.
 
-    The DC gains of the two stages and the GATE impedance fix ro2, gm2
-    and gm1 ro1. gm1, C1 and Cg then come from a least-squares fit of
-    log gain and phase from 100 Hz to twice the unity-gain frequency.
+    Compared from LOW_FREQUENCY to the measured unity-gain frequency; a
+    check of the measured set for the log, not a fit. The model has no
+    pole of the input stage's current mirror, which lies above 1 MHz.
     """
-    stage_one = abs(value_at(frequency, first_stage, LOW_FREQUENCY).real)
-    stage_two = abs((value_at(frequency, total, LOW_FREQUENCY) /
-                     value_at(frequency, first_stage, LOW_FREQUENCY)).real)
-    ro2 = abs(value_at(frequency, gate_impedance, LOW_FREQUENCY))
-    gm2 = stage_two / ro2
     unity = first_crossing(frequency, total, 1.0)
-    band = (frequency >= 100.0) & (frequency <= 2 * unity)
-    if np.count_nonzero(band) < 8:
-        raise ParameterError("too few points below the unity-gain frequency")
-    points = frequency[band]
-    measured = total[band]
-
-    def residuals(logs):
-        gm1, c1, cg = np.exp(logs)
-        model = amplifier_response(points, gm1, stage_one / gm1, c1, cc, rz, gm2, ro2, cg)
-        ratio = model / measured
-        return np.concatenate([np.log(np.abs(ratio)), np.angle(ratio)])
-
-    # Levenberg-Marquardt on the logs of gm1, C1 and Cg
-    logs = np.log([2 * math.pi * unity * cc, 0.1e-12, 1.0e-11])
-    damping = 1e-3
-    error = residuals(logs)
-    for _ in range(100):
-        jacobian = np.empty((len(error), 3))
-        for k in range(3):
-            shifted = logs.copy()
-            shifted[k] += 1e-4
-            jacobian[:, k] = (residuals(shifted) - error) / 1e-4
-        normal = jacobian.T @ jacobian
-        gradient = jacobian.T @ error
-        step = np.linalg.solve(normal + damping * np.diag(np.diag(normal) + 1e-12), -gradient)
-        trial = np.clip(logs + step, math.log(1e-17), math.log(1e-3))
-        trial_error = residuals(trial)
-        if trial_error @ trial_error < error @ error:
-            logs, error = trial, trial_error
-            damping = max(damping / 3, 1e-9)
-            if np.max(np.abs(step)) < 1e-7:
-                break
-        else:
-            damping *= 4
-    gm1, c1, cg = np.exp(logs)
-    if np.sqrt(np.mean(error ** 2)) > 0.2:
-        raise ParameterError("two-stage fit misses the measured amplifier by over 20%")
-    return {"ea_gm1": gm1, "ea_ro1": stage_one / gm1, "ea_c1": c1, "ea_gm2": gm2, "ea_ro2": ro2, "ea_cg": cg,
-            "ea_itail": 2 * SUBTHRESHOLD_SLOPE * THERMAL_VOLTAGE * gm1}
+    band = frequency <= unity
+    p = parameters
+    model = amplifier_response(frequency[band], p["ea_gm1"], p["ea_ro1"], p["ea_c1"], p["ea_cc"], p["ea_rz"],
+                               p["ea_gm2"], p["ea_ro2"], p["ea_cg"], p["ea_cx"])
+    ratio = model / total[band]
+    return float(np.max(np.abs(20 * np.log10(np.abs(ratio))))), float(np.max(np.abs(np.degrees(np.angle(ratio)))))
 
 
 # ----------------------------------------------------------------------
@@ -221,8 +255,12 @@ def fit_pass(vsg, current, current_low):
     return current, slope
 
 
-def fit_stage_limit(vout, hold_current):
-    """Second stage current above balance with the amplifier overdriven."""
+def fit_stage_limit(vout, hold_current, stage_current):
+    """Second stage current with the amplifier overdriven, GATE held.
+
+    The sweep must start at least 0.1 V below the output where the hold
+    current crosses zero, so that the first point is overdriven.
+    """
     sign_change = np.where(np.diff(np.sign(hold_current)) != 0)[0]
     if len(sign_change) == 0:
         raise ParameterError("GATE hold current never crosses zero")
@@ -232,7 +270,9 @@ def fit_stage_limit(vout, hold_current):
         np.interp(0.0, [hold_current[k + 1], hold_current[k]], [vout[k + 1], vout[k]])
     if vout[0] > balance - 0.1:
         raise ParameterError("sweep does not reach 0.1 V below balance")
-    return abs(hold_current[0])
+    if not stage_current[0] > stage_current[k + 1] > 0:
+        raise ParameterError("second stage current does not rise with the overdrive")
+    return stage_current[0]
 
 
 # ----------------------------------------------------------------------
@@ -241,26 +281,28 @@ def fit_stage_limit(vout, hold_current):
 def extract(folder, vdd):
     folder = Path(folder)
     op = read_figures(folder / "loop.log")
-    for name in ("vout_v", "gate_v", "out1_v", "fb_v", "idiv_a", "rz_ohm"):
+    for name in ("vout_v", "gate_v", "out1_v", "fb_v", "idiv_a", "rz_ohm", "itail_a", "istage_a"):
         if name not in op:
             raise ParameterError(f"loop.log has no {name}")
-    frequency, vectors = read_columns(folder / "loop_ac.dat", True)
-    if len(vectors) != 6:
-        raise ParameterError(f"loop_ac.dat holds {len(vectors)} vectors, not 6")
+    for name in ("itail_a", "istage_a", "idiv_a"):
+        if not op[name] > 0:
+            raise ParameterError(f"{name} = {op[name]:g} is not positive")
+    frequency, vectors = read_columns(folder / "loop_ac.dat", True, LOOP_VECTORS)
     fb, out1, gate, vout, gmz_current, cc_current = vectors
-    op["cc_f"] = abs(value_at(frequency, cc_current, GMZ_FREQUENCY).imag) / (2 * math.pi * GMZ_FREQUENCY)
-    gate_frequency, gate_vectors = read_columns(folder / "gate_ac.dat", True)
-    if len(gate_vectors) != 1:
-        raise ParameterError("gate_ac.dat must hold one vector")
-    gate_impedance = gate_vectors[0]
-    if not np.allclose(frequency, gate_frequency):
-        raise ParameterError("the two AC runs have different frequencies")
+    runs = []
+    for name in ("out1_ac.dat", "gate_ac.dat"):
+        run_frequency, run = read_columns(folder / name, True, INJECTION_VECTORS)
+        if len(run_frequency) != len(frequency) or not np.allclose(frequency, run_frequency):
+            raise ParameterError(f"{name} and loop_ac.dat have different frequencies")
+        runs.append(run)
+    cc = abs(value_at(frequency, cc_current, GMZ_FREQUENCY).imag) / (2 * math.pi * GMZ_FREQUENCY)
 
-    parameters = fit_amplifier(frequency, out1 / fb, gate / fb, gate_impedance, op["cc_f"], op["rz_ohm"])
-    parameters["ea_cc"] = op["cc_f"]
+    parameters = amplifier_parameters(frequency, admittance_matrix(*runs), fb, out1, gate, cc, op["rz_ohm"])
+    parameters["ea_cc"] = cc
     parameters["ea_rz"] = op["rz_ohm"]
     parameters["ea_v1"] = op["out1_v"]
-    parameters["ea_i2"] = (vdd - op["gate_v"]) / parameters["ea_ro2"]
+    parameters["ea_itail"] = op["itail_a"]
+    parameters["ea_i2"] = op["istage_a"]
 
     rtop = (op["vout_v"] - op["fb_v"]) / op["idiv_a"]
     rbottom = op["fb_v"] / op["idiv_a"]
@@ -271,8 +313,8 @@ def extract(folder, vdd):
     parameters["gmz_pole_hz"] = pole
     parameters["fb_c"] = fit_fb(frequency, fb, vout, gmz_current, rtop, rbottom)
 
-    vsg, (current,) = read_columns(folder / "pass_dc.dat", False)
-    vsg_low, (current_low,) = read_columns(folder / "pass_dc_low.dat", False)
+    vsg, (current,) = read_columns(folder / "pass_dc.dat", False, PASS_VECTORS)
+    vsg_low, (current_low,) = read_columns(folder / "pass_dc_low.dat", False, PASS_VECTORS)
     if not np.allclose(vsg, vsg_low):
         raise ParameterError("the two pass sweeps differ")
     table, slope = fit_pass(vsg, current, current_low)
@@ -284,8 +326,8 @@ def extract(folder, vdd):
     for k, value in enumerate(table):
         parameters[f"pass_id_{k}"] = value
 
-    sweep, (hold_current,) = read_columns(folder / "slew_dc.dat", False)
-    parameters["ea_i2max"] = parameters["ea_i2"] + fit_stage_limit(sweep, hold_current)
+    sweep, (hold_current, stage_current) = read_columns(folder / "slew_dc.dat", False, SLEW_VECTORS)
+    parameters["ea_i2max"] = fit_stage_limit(sweep, hold_current, stage_current)
     for name, value in parameters.items():
         if not math.isfinite(value):
             raise ParameterError(f"{name} is not finite")

@@ -9,7 +9,7 @@ xls_ramp   VIN GND VLOGIC SS_REL SS_REL_H SS_RELB_H                nv_ls
 xbias      VIN GND EN_H ENB_H IB_EA IB_GMZ IB_PG IB_SS             nv_bias
 xref       VREF GND VREFH                                          nv_ref
 xss        VIN GND IB_SS VREF EN_H SS_REL_H SS_RELB_H FB VSS GATE  nv_ss
-xea        VIN GND VREFH VSS FB IB_EA EN_H SS_RELB_H GATE          nv_ea
+xea        VIN GND VREFH VSS FB IB_EA EN_H SS_RELB_H GATE          nv_ea_probe
 xgmz       VIN GND VOUT FB_GMZ IB_GMZ EN_H ENB_H                   nv_gmz
 vgmz_sense FB_GMZ FB 0
 xdiv       VOUT_DIV GND PGTAP FB                                   nv_div

@@ -25,7 +25,9 @@ cpg       pg       0  5f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-dc vsense 1.65 1.85 0.002
-wrdata slew_dc.dat i(vhold)
+* Sweep in 9 points: each takes a gmin stepping of about 0.5 s
+dc vsense 1.65 1.85 0.025
+* Hold current and the second stage device current
+wrdata slew_dc.dat i(vhold) v.xcore.xea.vstage_probe#branch
 .endc
 .end
