@@ -57,28 +57,28 @@ N -1080 -740 750 -740 {lab=tail}
 N -1700 -580 -440 -580 {lab=VREFH}
 N -1700 -550 -240 -550 {lab=VSS}
 N -1700 -520 660 -520 {lab=FB}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} -1000 -650 0 0 {name=M2A W=7 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -1000 -650 0 0 {name=M2A W=7 L=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 N -980 -680 -980 -740 {lab=tail}
 N -980 -650 -950 -650 {lab=tail}
 N -950 -650 -950 -740 {lab=tail}
 N -1020 -650 -1040 -650 {lab=VREFH}
 N -1040 -650 -1040 -580 {lab=VREFH}
 N -980 -620 -980 -480 {lab=diode}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} -800 -650 0 0 {name=M2B W=7 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -800 -650 0 0 {name=M2B W=7 L=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 N -780 -680 -780 -740 {lab=tail}
 N -780 -650 -750 -650 {lab=tail}
 N -750 -650 -750 -740 {lab=tail}
 N -820 -650 -840 -650 {lab=VREFH}
 N -840 -650 -840 -580 {lab=VREFH}
 N -780 -620 -780 -480 {lab=diode}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} -600 -650 0 0 {name=M2C W=7 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -600 -650 0 0 {name=M2C W=7 L=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 N -580 -680 -580 -740 {lab=tail}
 N -580 -650 -550 -650 {lab=tail}
 N -550 -650 -550 -740 {lab=tail}
 N -620 -650 -640 -650 {lab=VREFH}
 N -640 -650 -640 -580 {lab=VREFH}
 N -580 -620 -580 -480 {lab=diode}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} -400 -650 0 0 {name=M2D W=7 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -400 -650 0 0 {name=M2D W=7 L=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 N -380 -680 -380 -740 {lab=tail}
 N -380 -650 -350 -650 {lab=tail}
 N -350 -650 -350 -740 {lab=tail}
@@ -96,28 +96,28 @@ N -180 -620 -180 -480 {lab=diode}
 T {soft-start reference,
 lower gate wins} -170 -620 0 0 0.2 0.2 {}
 N -980 -480 -180 -480 {lab=diode}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 -650 0 0 {name=M1A W=7 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 -650 0 0 {name=M1A W=7 L=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 N 120 -680 120 -740 {lab=tail}
 N 120 -650 150 -650 {lab=tail}
 N 150 -650 150 -740 {lab=tail}
 N 80 -650 60 -650 {lab=FB}
 N 60 -650 60 -520 {lab=FB}
 N 120 -620 120 -480 {lab=out1}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 -650 0 0 {name=M1B W=7 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 -650 0 0 {name=M1B W=7 L=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 N 320 -680 320 -740 {lab=tail}
 N 320 -650 350 -650 {lab=tail}
 N 350 -650 350 -740 {lab=tail}
 N 280 -650 260 -650 {lab=FB}
 N 260 -650 260 -520 {lab=FB}
 N 320 -620 320 -480 {lab=out1}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 -650 0 0 {name=M1C W=7 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 -650 0 0 {name=M1C W=7 L=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 N 520 -680 520 -740 {lab=tail}
 N 520 -650 550 -650 {lab=tail}
 N 550 -650 550 -740 {lab=tail}
 N 480 -650 460 -650 {lab=FB}
 N 460 -650 460 -520 {lab=FB}
 N 520 -620 520 -480 {lab=out1}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 -650 0 0 {name=M1D W=7 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 -650 0 0 {name=M1D W=7 L=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 N 720 -680 720 -740 {lab=tail}
 N 720 -650 750 -650 {lab=tail}
 N 750 -650 750 -740 {lab=tail}
@@ -125,8 +125,9 @@ N 680 -650 660 -650 {lab=FB}
 N 660 -650 660 -520 {lab=FB}
 N 720 -620 720 -480 {lab=out1}
 N 120 -480 720 -480 {lab=out1}
-T {M1A to M1D four 14 um2 units
-for 2 mV offset at 3 sigma} 160 -470 0 0 0.2 0.2 {}
+T {M1A to M1D four units of two,
+112 um2 a side for offset
+and flicker noise} 160 -470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} -40 -400 0 0 {name=RX L=363 mult=1 model=res_high_po_0p35 spiceprefix=X}
 T {405 kohm, first-stage gain
 near 12 for PSRR, p1 kept
@@ -138,45 +139,46 @@ N -40 -450 -40 -430 {lab=diode}
 N -40 -370 -40 -350 {lab=out1}
 N -40 -350 120 -350 {lab=out1}
 N 120 -480 120 -260 {lab=out1}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} -900 -160 0 0 {name=M3A W=5 L=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -900 -160 0 0 {name=M3A W=7 L=4 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 N -880 -190 -880 -230 {lab=diode}
 N -920 -160 -940 -160 {lab=diode}
 N -940 -160 -940 -230 {lab=diode}
 N -880 -130 -880 -100 {lab=GND}
 N -880 -160 -850 -160 {lab=GND}
 N -850 -160 -850 -100 {lab=GND}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} -700 -160 0 0 {name=M3B W=5 L=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -700 -160 0 0 {name=M3B W=7 L=4 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 N -680 -190 -680 -230 {lab=diode}
 N -720 -160 -740 -160 {lab=diode}
 N -740 -160 -740 -230 {lab=diode}
 N -680 -130 -680 -100 {lab=GND}
 N -680 -160 -650 -160 {lab=GND}
 N -650 -160 -650 -100 {lab=GND}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} -500 -160 0 0 {name=M3C W=5 L=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -500 -160 0 0 {name=M3C W=7 L=4 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 N -480 -190 -480 -230 {lab=diode}
 N -520 -160 -540 -160 {lab=diode}
 N -540 -160 -540 -230 {lab=diode}
 N -480 -130 -480 -100 {lab=GND}
 N -480 -160 -450 -160 {lab=GND}
 N -450 -160 -450 -100 {lab=GND}
-T {M3A to M3C three units of two,
-current density of the second stage} -960 -80 0 0 0.2 0.2 {}
+T {M3A to M3C three units of two, L 4
+for matching and noise, W 7 centres
+the systematic offset over corners} -960 -80 0 0 0.2 0.2 {}
 N -940 -230 460 -230 {lab=diode}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 -160 0 0 {name=M4A W=5 L=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 -160 0 0 {name=M4A W=7 L=4 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 N 120 -190 120 -260 {lab=out1}
 N 80 -160 60 -160 {lab=diode}
 N 60 -160 60 -230 {lab=diode}
 N 120 -130 120 -100 {lab=GND}
 N 120 -160 150 -160 {lab=GND}
 N 150 -160 150 -100 {lab=GND}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 -160 0 0 {name=M4B W=5 L=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 -160 0 0 {name=M4B W=7 L=4 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 N 320 -190 320 -260 {lab=out1}
 N 280 -160 260 -160 {lab=diode}
 N 260 -160 260 -230 {lab=diode}
 N 320 -130 320 -100 {lab=GND}
 N 320 -160 350 -160 {lab=GND}
 N 350 -160 350 -100 {lab=GND}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 -160 0 0 {name=M4C W=5 L=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 -160 0 0 {name=M4C W=7 L=4 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 N 520 -190 520 -260 {lab=out1}
 N 480 -160 460 -160 {lab=diode}
 N 460 -160 460 -230 {lab=diode}
@@ -207,8 +209,8 @@ C {lab_pin.sym} 1020 -420 2 0 {name=l3 sig_type=std_logic lab=GND}
 N 1000 -450 1000 -480 {lab=GATE}
 N 1000 -480 1300 -480 {lab=GATE}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 -160 0 0 {name=M5 W=5 L=2 nf=1 mult=44 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-T {diode current density at 22 uA,
-mid-load, L 2 so GATE follows VIN} 1060 -40 0 0 0.2 0.2 {}
+T {22 uA at mid-load,
+L 2 so GATE follows VIN} 1060 -40 0 0 0.2 0.2 {}
 N 1000 -160 1080 -160 {lab=out1}
 N 1120 -190 1120 -300 {lab=GATE}
 N 1120 -300 1300 -300 {lab=GATE}

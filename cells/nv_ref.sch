@@ -89,7 +89,11 @@ C {lab_pin.sym} 1160 470 0 0 {name=l48 sig_type=std_logic lab=lower_7}
 C {lab_pin.sym} 1160 410 0 1 {name=l49 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 1140 440 0 1 {name=l50 sig_type=std_logic lab=GND}
 T {Lower half: same unit} 1200 480 0 0 0.18 0.18 {}
-C {capa.sym} 1480 440 0 0 {name=C_wire_vrefh value=20f m=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 440 0 0 {name=CF W=140 L=140 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1480 410 0 1 {name=l51 sig_type=std_logic lab=VREFH}
 C {lab_pin.sym} 1480 470 0 0 {name=l52 sig_type=std_logic lab=GND}
-T {Lower half:} 1520 480 0 0 0.18 0.18 {}
+T {Noise filter: 39 pF, 8 kHz with the 0.5 Mohm source, cuts the divider's thermal noise at VOUT} 1520 480 0 0 0.18 0.18 {}
+C {capa.sym} 1800 440 0 0 {name=C_wire_vrefh value=20f m=1}
+C {lab_pin.sym} 1800 410 0 1 {name=l53 sig_type=std_logic lab=VREFH}
+C {lab_pin.sym} 1800 470 0 0 {name=l54 sig_type=std_logic lab=GND}
+T {Wire load: VREFH route to the amplifier} 1840 480 0 0 0.18 0.18 {}

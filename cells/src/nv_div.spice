@@ -164,6 +164,11 @@ XRC48 rc_47 rc_48 GND sky130_fd_pr__res_high_po_1p41 L=3.33 mult=1
 XRC49 rc_48 GND GND sky130_fd_pr__res_high_po_1p41 L=3.33 mult=1
 
 * ----------------------------------------------------------------------
+* FB filter
+* ----------------------------------------------------------------------
+XCFB FB GND sky130_fd_pr__cap_mim_m3_1 W=34 L=34 MF=1 ; 2.3 pF, FB pole near 2 MHz ends the loop's plateau above the ESR zero
+
+* ----------------------------------------------------------------------
 * Wire load
 * ----------------------------------------------------------------------
 C_wire_fb FB GND 20f ; FB route to amplifier, soft-start and Gm(s) cell

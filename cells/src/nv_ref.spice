@@ -26,5 +26,14 @@ XRL5     lower_4   lower_5   GND sky130_fd_pr__res_high_po_0p69 L=260 mult=1 ; s
 XRL6     lower_5   lower_6   GND sky130_fd_pr__res_high_po_0p69 L=260 mult=1 ; same unit
 XRL7     lower_6   lower_7   GND sky130_fd_pr__res_high_po_0p69 L=260 mult=1 ; same unit
 XRL8     lower_7   GND       GND sky130_fd_pr__res_high_po_0p69 L=260 mult=1 ; same unit
-C_wire_vrefh VREFH GND 20f
+
+* ----------------------------------------------------------------------
+* Noise filter
+* ----------------------------------------------------------------------
+XCF      VREFH     GND       sky130_fd_pr__cap_mim_m3_1 W=140 L=140 MF=1 ; 39 pF, 8 kHz with the 0.5 Mohm source, cuts the divider's thermal noise at VOUT
+
+* ----------------------------------------------------------------------
+* Wire load
+* ----------------------------------------------------------------------
+C_wire_vrefh VREFH GND 20f ; VREFH route to the amplifier
 .ends
