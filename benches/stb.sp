@@ -49,6 +49,8 @@ let case     = 0
 let case_worst = -1
 let ugf_worst  = 0
 let lf_worst   = 0
+let plateau_worst = -1000
+let risky_worst   = -1000
 * Loads of 50 uA, 300 uA, 1 mA, 3 mA and 10 mA at 1.8 V
 foreach rl 36000 6000 1800 600 180
   foreach cl 1u 4.7u
@@ -85,10 +87,23 @@ foreach rl 36000 6000 1800 600 180
         let case_worst = case
         let ugf_worst  = real(f_case)/1e6
       end
+      * Largest loop gain from 1 to 10 MHz, the plateau above the ESR zero, and the largest
+      * gain above 100 kHz where the phase margin would be under 45 degrees. Masks rather
+      * than meas, so that no per-case value prints as a figure.
+      let band = (real(frequency) ge 1meg) * (real(frequency) le 10meg)
+      let plateau_case = vecmax(tdb*band - 1000*(1-band))
+      let risky = ((180+tph) lt 45) * (real(frequency) gt 100k)
+      let risky_case = vecmax(tdb*risky - 1000*(1-risky))
+      if plateau_case > plateau_worst
+        let plateau_worst = plateau_case
+      end
+      if risky_case > risky_worst
+        let risky_worst = risky_case
+      end
       if abs(tph[0]) > abs(lf_worst)
         let lf_worst = tph[0]
       end
-      echo "case $&case load $rl cap $cl esr $rs pm $&pm_case"
+      echo "case $&case load $rl cap $cl esr $rs pm $&pm_case plateau $&plateau_case risky $&risky_case"
       let case = case+1
       destroy
     end
@@ -100,6 +115,8 @@ if case_worst < 0
 end
 echo "pm_deg = $&pm_worst"
 echo "pm_case = $&case_worst"
+echo "plateau_db = $&plateau_worst"
+echo "gain_under_45_db = $&risky_worst"
 echo "ugf_mhz = $&ugf_worst"
 echo "lf_phase_deg = $&lf_worst"
 .endc
