@@ -167,3 +167,81 @@ and covering run are given in the same way as above.
      - nv_ea and nv_gmz are hand-drawn schematics with wires and signal flow, and xschem
        netlists them for the benches and LVS.
      - lvs of signoff/nv_ea.toml and signoff/nv_gmz.toml
+
+4. Review of the Drawn Core, the Model and the Flow
+===================================================
+
+The landing with the drawn amplifier and Gm(s) cell, the model and the sequencer flow was read as
+netlists, layout scripts, benches and waveforms, and its benches were rerun at range crossings
+and in cases that no bench held. Each finding below is a failing case seen in those runs. Findings
+21 and 22 are taken up with the current limit and the output discharge, and are listed here with
+their failing case only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 12 26 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - 19
+     - At ss, 3.6 V and -20 C the loop crossed near 10 MHz with 39.1 degrees at 10 mA and 1 ohm
+       ESR, for 1 uF and 4.7 uF. Above the ESR zero the loop gain lay on a plateau within 3 dB
+       of 0 dB from 1 to 10 MHz, lifted at high line by the pass device's gain.
+     - blocks phase_margin inside the specification's ranges
+     - A 2.3 pF MIM from FB to GND ends the plateau near 2 MHz, so the loop crosses at 3 to
+       6 MHz while the Gm(s) feedback still leads (design notes 1.31).
+     - stb (rows phase_margin and phase_margin_high_line, with plateau_db and
+       gain_under_45_db printed)
+   * - 20
+     - At ss_cold, 3.0 V and 1 mA the settled output lay 1.43% above its own power-good trip on
+       average with 0.60% sigma over 30 samples, so about 0.6% of dies would never assert PG.
+       The amplifier's offset made most of the spread and of the -0.7% systematic error.
+     - blocks the wake rows in production
+     - The amplifier's input pair is doubled and its mirror is W 7 L 4, which cuts the
+       amplifier's sigma at VOUT from 9.9 to 4.8 mV and centres its systematic error over the
+       corners (design notes 1.32).
+     - pg_margin (row pg_margin, 30 samples a corner, mean - 3 sigma)
+   * - 21
+     - With VOUT shorted through 0.1 ohm from 1 mA the input drew 254 mA at tt, 144 mA at
+       ss_cold and 367 mA at ff_hot, steadily.
+     - reliability
+     - Taken up with the current limit, the next function to be built.
+     - short-circuit bench, to come
+   * - 22
+     - With EN high, VIN dipping to 1.5 V for 300 us and recovering in 10 us drew 52 to 152 mA
+       on recovery, because the soft-start had no hold once released.
+     - reliability
+     - Taken up with the re-armed soft-start, the next function to be built.
+     - dip bench, to come
+   * - 23
+     - The model's amplifier parameters were traded by a fit (tail 2.15 uA where 5.94 uA
+       flows, C1 and Cg moving 9 and 5 times in opposite directions over the corners), and the
+       undershoot row passed largely on the 9.95 mV across the 1 ohm ESR.
+     - model cannot be trusted beyond its one row
+     - Every parameter comes from its own operating point or admittance, none is fitted, and
+       the step into 4.7 uF without ESR is compared too (design notes 1.35).
+     - model (rows model_undershoot, model_zero and model_loop_undershoot)
+   * - 24
+     - The gmz bench took the loop zero with a fixed 100 kohm where R_top is 113.5 kohm at
+       ss_cold, and read 175.1 kHz for 154.3 kHz. The gmz and aux benches used stand-in
+       resistors for the divider.
+     - a figure not from its simulation
+     - The zero uses the R_top measured at the corner, and both benches hold nv_div
+       (design notes 1.34).
+     - gmz (row gmz_zero), aux
+   * - 25
+     - PSRR at 100 kHz read 26.0 dB at fs, 2.4 V and -20 C, against the stretch row's 30 dB.
+     - stretch row missed inside the ranges
+     - The FB filter of finding 19 raises PSRR at 100 kHz at every corner. The crossing's
+       figure is in the design notes, section 3.
+     - psrr at the three corners and at fs, 2.4 V, -20 C
+   * - 26
+     - The sign-off runs summed to 124 CPU-minutes, against 120 minutes of CI on a machine that
+       may have two cores.
+     - CI may stop landing
+     - The summed run time is recorded at each change and held within 160 CPU-minutes
+       (design notes, section 2).
+     - design notes, run times

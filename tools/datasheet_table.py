@@ -27,7 +27,7 @@ VIEWS = {
     "aux": "extracted nv_gmz, schematic nv_div", "gmz": "extracted nv_gmz, schematic nv_div",
     "bias": "schematic", "bias_line": "schematic", "ss": "schematic", "pg": "schematic", "ls": "schematic",
     "seq": "schematic and kit cells", "model": "model and extracted core", "logic": "RTL and gate netlist",
-    "flow": "routed layout", "noise": EXTRACTED_CORE,
+    "flow": "routed layout", "noise": EXTRACTED_CORE, "pg_margin": EXTRACTED_CORE,
 }
 
 # Benches that run once, with their own conditions in place of a corner
