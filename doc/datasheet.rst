@@ -196,15 +196,15 @@ adds to these figures.
 =========
 
 The error amplifier and the Gm(s) cell are drawn by the Magic scripts in layout/ with the kit's
-device generators. The amplifier's input pair and soft-start device share one common-centroid
-row with dummies at both ends, and C1 is four units in common centroid inside a ring of dummy
-plates. Both pass DRC in KLayout and Magic and match their schematics in LVS. The table gives
-their size from the sign-off runs of signoff/nv_ea.toml and signoff/nv_gmz.toml.
+device generators. The amplifier's input pair and soft-start device share two cross-coupled
+common-centroid rows with dummies at both ends, and C1 is four units in common centroid inside a
+ring of dummy plates. Both pass DRC in KLayout and Magic and match their schematics in LVS. The
+table gives their size from the sign-off runs of signoff/nv_ea.toml and signoff/nv_gmz.toml.
 
 ======  ===============  ============  =============
 Cell    Size             Area          Extracted MOS
 ======  ===============  ============  =============
-nv_ea   93.7 x 53.3 um   4,994 um2     81
+nv_ea   92.8 x 64.3 um   5,969 um2     89
 nv_gmz  348.7 x 75.0 um  26,167 um2    93
 ======  ===============  ============  =============
 
@@ -216,5 +216,5 @@ The other cells are not drawn yet, so the macro's area is an estimate. Their dev
 29,000 um2 (pass device 3,700, reference divider 8,800, soft-start 9,500, bias 2,100, output
 divider 2,600, power-good comparator 1,300, two level shifters 800). The drawn cells came to 1.9
 (nv_ea) and 2.1 (nv_gmz) times the device area of their schematics, so the undrawn cells are
-taken at twice theirs, 58,000 um2. With the drawn 31,200 um2 and the sequencer's 50 x 50 um die
+taken at twice theirs, 58,000 um2. With the drawn 32,100 um2 and the sequencer's 50 x 50 um die
 from the OpenROAD flow, the macro is estimated at 0.09 mm2.

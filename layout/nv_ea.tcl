@@ -72,23 +72,25 @@ proc pin {name layer x y index} {
 # ----------------------------------------------------------------------
 # Floorplan
 # ----------------------------------------------------------------------
-# Rows from the bottom: second stage, NMOS mirror, input row, bias row
+# Rows from the bottom: second stage, NMOS mirror, two input rows with
+# their gate buses between them, bias row
 set x_left      -7.5         ;# port edge
 set x_ground    -6.5         ;# GND trunk
 set y_stage_a    0.0         ;# second stage, lower half
 set y_stage_b    6.93        ;# upper half, guard rings shared
-set y_mirror    17.0
-set y_input     29.5
-set y_bias      44.5
+set y_mirror    18.0
+set y_input(1)  31.5         ;# lower input row
+set y_input(2)  43.5         ;# upper input row
+set y_bias      55.5
 set x_centre    23.595       ;# centre of the matched rows
 
-set x_diode     51.0         ;# right trunks
-set x_out1      52.2
-set x_gate      53.4
-set x_rx        58.5         ;# passives, right of the trunks
-set x_rl        64.3
-set x_rz        67.2
-set x_cc        79.08
+set x_diode     56.0         ;# right trunks
+set x_out1      57.2
+set x_gate      58.4
+set x_rx        63.5         ;# passives, right of the trunks
+set x_rl        69.3
+set x_rz        72.2
+set x_cc        78.2         ;# capacitor above XRZ
 
 # Generator geometry, offsets from a device centre
 set input_strip  1.145       ;# W 7 L 2 pfet: source and drain strips
@@ -96,22 +98,28 @@ set input_ring   1.815       ;# its guard-ring contact
 set bias_strip   2.145       ;# W 5 L 4 pfet
 set pullup_strip 0.395       ;# W 5 L 0.5 pfet
 set finger       2.29        ;# W 5 L 2 nfet finger pitch
-set mirror_ring  18.985      ;# 16-finger nfet guard-ring contact
 set stage_ring   25.855      ;# 22-finger nfet guard-ring contact
+set mirror_pitch 4.29        ;# W 7 L 4 nfet finger pitch
+set mirror_ring  30.70       ;# 14-finger nfet guard-ring contact
 
-# Input row tracks and gate buses
-set y_tail_b    [expr {$y_input + 2.2}]
-set y_diode_b   $y_input
-set y_out1_b    [expr {$y_input - 2.2}]
-set y_gate_b    [expr {$y_input + 3.9}]
-set bus(FB)     36.2
-set bus(VREFH)  37.4
-set bus(VSS)    38.6
+# Input row tracks: tail towards the buses, out1 away from FB.
+# Row 1 takes its top gate contacts, row 2 its bottom ones.
+foreach row {1 2} side {1 -1} {
+    set y_tail($row)  [expr {$y_input($row) + $side * 2.2}]
+    set y_diode($row) $y_input($row)
+    set y_out1($row)  [expr {$y_input($row) - $side * 2.2}]
+    set y_gpad($row)  [expr {$y_input($row) + $side * 3.9}]
+    set x_gpad($row)  [expr {-$side * 0.5}]
+}
+# Gate buses between the rows, FB in the middle
+set bus(VREFH)  [expr {$y_input(1) + 4.75}]
+set bus(FB)     [expr {$y_input(1) + 5.95}]
+set bus(VSS)    [expr {$y_input(1) + 7.15}]
 
 # Mirror row tracks and gate bar
 set y_gnd_c     [expr {$y_mirror - 1.5}]
 set y_out1_c    [expr {$y_mirror + 1.0}]
-set y_bar_c     [expr {$y_mirror + 2.775}]
+set y_bar_c     [expr {$y_mirror + 3.775}]
 
 # Bias row tracks
 set y_vin       [expr {$y_bias - 1.2}]
@@ -120,109 +128,140 @@ set y_bar_a     [expr {$y_bias + 2.82}]
 set y_enable    [expr {$y_bias + 4.8}]
 
 # ----------------------------------------------------------------------
-# Input row: FB, VREFH and soft-start units in common centroid
+# Input rows: FB, VREFH and soft-start units, cross-coupled
 # ----------------------------------------------------------------------
-# A = XM1 (FB), B = XM2 (VREFH), S = XMSS (VSS), D = dummy
-set input_pattern {D A B S A B S S B A S B A D}
+# A = XM1 (FB), B = XM2 (VREFH), S = XMSS (VSS), D = dummy. Each row is
+# mirror-symmetric and row 2 swaps A and B, so A and B alternate in both
+# directions and the A, B and S centroids all fall on the block centre.
+set input_pattern(1) {D A B A B S S B A B A D}
+set input_pattern(2) {D B A B A S S A B A B D}
+set input_count   12
 set input_pitch   3.63       ;# guard rings overlap by one tap width
 set input_params  {w 7 l 2 nf 1 guard 1}
+set x_input0      [expr {$x_centre - ($input_count - 1) * $input_pitch / 2}]
+set x_input_last  [expr {$x_input0 + ($input_count - 1) * $input_pitch}]
+# Schematic instances of mult 2: one unit of each in either row
 set name(A) {XM1A XM1B XM1C XM1D}
 set name(B) {XM2A XM2B XM2C XM2D}
-set name(S) {XMSS_0 XMSS_1 XMSS_2 XMSS_3}
-array set used {A 0 B 0 S 0 D 0}
+set name(S) {XMSS_0 XMSS_1}
+array set bus_end [list FB $x_left VREFH $x_left VSS $x_left]
 
-for {set i 0} {$i < 14} {incr i} {
-    set kind [lindex $input_pattern $i]
-    set x    [expr {$i * $input_pitch}]
-    set source [expr {$x - $input_strip}]
-    set drain  [expr {$x + $input_strip}]
-    if {$kind eq "D"} {
-        # Dummy: gate, source and drain shorted on met1, ring tied at the row end
-        set ring [expr {$i == 0 ? "viagl 100" : "viagr 100"}]
-        place XDUMMY_P$i pfet_g5v0d10v5 "$input_params $ring" $x $y_input
-        rect m1 [expr {$x - 1.26}] [expr {$y_input + 3.4}] [expr {$x + 1.26}] [expr {$y_input + 3.935}]
-        via1 $source $y_tail_b
-        via1 $drain  $y_tail_b
-        set ring_x [expr {$i == 0 ? $x - $input_ring : $x + $input_ring}]
-        via1 $ring_x $y_tail_b
-        continue
+foreach row {1 2} {
+    array set used {A 0 B 0 S 0}
+    set y $y_input($row)
+    for {set i 0} {$i < $input_count} {incr i} {
+        set kind [lindex $input_pattern($row) $i]
+        set x    [expr {$x_input0 + $i * $input_pitch}]
+        set source [expr {$x - $input_strip}]
+        set drain  [expr {$x + $input_strip}]
+        if {$kind eq "D"} {
+            # Dummy: gate, source and drain shorted on met1, ring tied at the row end
+            set ring [expr {$i == 0 ? "viagl 100" : "viagr 100"}]
+            place XDUMMY_P${row}_$i pfet_g5v0d10v5 "$input_params $ring" $x $y
+            set y_strap [expr {$row == 1 ? $y + 3.4 : $y - 3.935}]
+            rect m1 [expr {$x - 1.26}] $y_strap [expr {$x + 1.26}] [expr {$y_strap + 0.535}]
+            via1 $source $y_tail($row)
+            via1 $drain  $y_tail($row)
+            set ring_x [expr {$i == 0 ? $x - $input_ring : $x + $input_ring}]
+            via1 $ring_x $y_tail($row)
+            continue
+        }
+        set unit [lindex $name($kind) $used($kind)]
+        incr used($kind)
+        place ${unit}_$row pfet_g5v0d10v5 $input_params $x $y
+        via1 $source $y_tail($row)
+        via1 $drain  [expr {$kind eq "A" ? $y_out1($row) : $y_diode($row)}]
+        # Gate to its bus on met3, rows offset so their straps pass
+        set gate [dict get {A FB B VREFH S VSS} $kind]
+        set x_strap [expr {$x + $x_gpad($row)}]
+        via1 $x_strap $y_gpad($row)
+        via2 $x_strap $y_gpad($row)
+        vwire m3 $x_strap $y_gpad($row) $bus($gate)
+        via2 $x_strap $bus($gate)
+        set bus_end($gate) [expr {max($bus_end($gate), $x_strap)}]
     }
-    place [lindex $name($kind) $used($kind)] pfet_g5v0d10v5 $input_params $x $y_input
-    incr used($kind)
-    via1 $source $y_tail_b
-    via1 $drain  [expr {$kind eq "A" ? $y_out1_b : $y_diode_b}]
-    # Gate up to its bus
-    set gate [dict get {A FB B VREFH S VSS} $kind]
-    via1 $x $y_gate_b
-    via2 $x $y_gate_b
-    vwire m3 $x $y_gate_b $bus($gate)
-    via2 $x $bus($gate)
-    set bus_end($gate) $x
+    hwire m2 [expr {$x_input0 - $input_ring}] [expr {$x_input_last + $input_ring}] $y_tail($row)
+    set first(A) [lsearch $input_pattern($row) A]
+    set first(B) [lsearch $input_pattern($row) B]
+    hwire m2 [expr {$x_input0 + $first(B) * $input_pitch + $input_strip}] $x_diode $y_diode($row)
+    set x_out1_start($row) [expr {$x_input0 + $first(A) * $input_pitch + $input_strip}]
+    hwire m2 $x_out1_start($row) $x_out1 $y_out1($row)
 }
-
-set x_last [expr {13 * $input_pitch}]
-hwire m2 -$input_ring [expr {$x_last + $input_ring}] $y_tail_b
-hwire m2 [expr {2 * $input_pitch + $input_strip}] $x_diode $y_diode_b
-hwire m2 [expr {1 * $input_pitch + $input_strip}] $x_out1 $y_out1_b
 foreach gate {FB VREFH VSS} {
     hwire m2 $x_left $bus_end($gate) $bus($gate)
 }
+# Tail trunk over the left dummies, on to the bias row
+set x_tail $x_input0
+foreach y [list $y_tail(1) $y_tail(2) $y_tail_a] { via2 $x_tail $y }
+vwire m3 $x_tail $y_tail(1) $y_tail_a
 
 # ----------------------------------------------------------------------
-# NMOS mirror: one 16-finger device, two dummy fingers at each end
+# NMOS mirror: one 14-finger device, one dummy finger at each end
 # ----------------------------------------------------------------------
-# Separate units leave their HV N-tip implants 0.68 um apart, under the
-# 0.7 um rule, so the mirror is one generator device. Each drain strip
-# serves two fingers: a = XM3 diode unit, b = XM4 output unit.
+# Separate generator units set their HV N-tip implants closer than the
+# 0.7 um rule allows (0.68 um at W 5 L 2), so the mirror is one generator
+# device. One L 4 dummy finger at each end spans as far as two L 2
+# fingers did. Odd strips are GND sources, even strips 2 to 12 drains
+# of two fingers each: a = XM3 diode unit, b = XM4 output unit. Three
+# of each admit no mirror-symmetric order; read backwards the order
+# swaps a and b, and the two centroids lie a third of a drain pitch
+# (2.9 um) apart.
 set drain_pattern {a b b a a b}
-place XMIRROR nfet_g5v0d10v5 {w 5 l 2 nf 16 guard 1 viagl 100 viagr 100} $x_centre $y_mirror
+set mirror_fingers 14
+set mirror_half   [expr {$mirror_fingers / 2}]
+place XMIRROR nfet_g5v0d10v5 "w 7 l 4 nf $mirror_fingers guard 1 viagl 100 viagr 100" $x_centre $y_mirror
 
-for {set k 0} {$k <= 16} {incr k} {
-    set x [expr {$x_centre + ($k - 8) * $finger}]
-    if {$k % 2 == 1 && $k >= 3 && $k <= 13} {
-        if {[lindex $drain_pattern [expr {($k - 3) / 2}]] eq "a"} {
+for {set k 0} {$k <= $mirror_fingers} {incr k} {
+    set x [expr {$x_centre + ($k - $mirror_half) * $mirror_pitch}]
+    if {$k % 2 == 0 && $k >= 2 && $k <= $mirror_fingers - 2} {
+        if {[lindex $drain_pattern [expr {($k - 2) / 2}]] eq "a"} {
             # Diode: drain joins the gate bar
-            rect m1 [expr {$x - 0.115}] [expr {$y_mirror + 2.4}] [expr {$x + 0.115}] [expr {$y_mirror + 2.7}]
+            rect m1 [expr {$x - 0.115}] [expr {$y_mirror + 3.4}] [expr {$x + 0.115}] [expr {$y_mirror + 3.7}]
         } else {
             via1 $x $y_out1_c
+            lappend x_output $x
         }
     } else {
         via1 $x $y_gnd_c
     }
 }
-# Dummy fingers: gates and strips tied to GND over the top contacts
+# Dummy fingers: gates tied over the top contacts to the outer strips
+set x_bar_edge [expr {($mirror_half - 1) * $mirror_pitch - 0.165}]
 foreach side {-1 1} {
-    set outer  [expr {$x_centre + $side * 8 * $finger}]
-    set middle [expr {$x_centre + $side * 7 * $finger}]
-    set inner  [expr {$x_centre + $side * (6 * $finger + 0.165)}]
+    set outer [expr {$x_centre + $side * $mirror_half * $mirror_pitch}]
     set outer_edge [expr {$outer + $side * 0.115}]
-    rect m1 [expr {min($outer_edge, $inner)}] [expr {$y_mirror + 2.66}] [expr {max($outer_edge, $inner)}] [expr {$y_mirror + 2.89}]
-    foreach x [list $outer $middle] {
-        rect m1 [expr {$x - 0.115}] [expr {$y_mirror + 2.4}] [expr {$x + 0.115}] [expr {$y_mirror + 2.7}]
-    }
+    set inner [expr {$x_centre + $side * (($mirror_half - 1) * $mirror_pitch + 0.165)}]
+    rect m1 [expr {min($outer_edge, $inner)}] [expr {$y_mirror + 3.66}] [expr {max($outer_edge, $inner)}] [expr {$y_mirror + 3.89}]
+    rect m1 [expr {$outer - 0.115}] [expr {$y_mirror + 3.4}] [expr {$outer + 0.115}] [expr {$y_mirror + 3.7}]
     via1 [expr {$x_centre + $side * $mirror_ring}] $y_gnd_c
 }
-# Gate bar over the twelve active fingers, diode out on met2
-set x_bar_via [expr {$x_centre + 5 * $finger + $finger / 2}]
-rect m1 [expr {$x_centre - 6 * $finger + 0.165}] [expr {$y_mirror + 2.66}] [expr {$x_centre + 6 * $finger - 0.165}] [expr {$y_mirror + 2.89}]
+# Gate bar over the twelve active fingers, diode out on met2 from the
+# middle of the last active finger's contact
+set x_bar_via [expr {$x_centre + ($mirror_half - 1.5) * $mirror_pitch}]
+rect m1 [expr {$x_centre - $x_bar_edge}] [expr {$y_mirror + 3.66}] [expr {$x_centre + $x_bar_edge}] [expr {$y_mirror + 3.89}]
 via1 $x_bar_via $y_bar_c
 hwire m2 $x_bar_via $x_diode $y_bar_c
 hwire m2 $x_ground [expr {$x_centre + $mirror_ring}] $y_gnd_c
+hwire m2 [lindex [lsort -real $x_output] 0] $x_out1 $y_out1_c
 
 # ----------------------------------------------------------------------
-# Release clamp XMCL, left of the mirror
+# Release clamp XMCL, left of input row 1
 # ----------------------------------------------------------------------
+# Its drain lifts onto row 1's out1 track
 set x_clamp -3.5
-place XMCL nfet_g5v0d10v5 {w 1 l 0.5 nf 1 guard 1 viagl 100} $x_clamp $y_mirror
+set y_clamp [expr {$y_out1(1) - 1.0}]
+place XMCL nfet_g5v0d10v5 {w 1 l 0.5 nf 1 guard 1 viagl 100} $x_clamp $y_clamp
 # Source over the ring to GND, drain right to out1
-rect m1 [expr {$x_clamp - 1.8}] [expr {$y_mirror - 0.5}] [expr {$x_clamp - 0.28}] [expr {$y_mirror + 0.5}]
-rect m1 [expr {$x_clamp - 1.8}] [expr {$y_gnd_c - 0.2}] [expr {$x_clamp - 1.4}] [expr {$y_mirror + 0.5}]
-via1 [expr {$x_clamp - 1.6}] $y_gnd_c
-rect m1 [expr {$x_clamp + 0.28}] [expr {$y_mirror - 0.5}] [expr {$x_clamp + 1.8}] [expr {$y_mirror + 0.5}]
-rect m1 [expr {$x_clamp + 1.4}] [expr {$y_mirror - 0.5}] [expr {$x_clamp + 1.8}] [expr {$y_out1_c + 0.2}]
-via1 [expr {$x_clamp + 1.6}] $y_out1_c
-hwire m2 [expr {$x_clamp + 1.6}] $x_out1 $y_out1_c
-set y_release [expr {$y_mirror + 0.95}]
+set y_clamp_gnd [expr {$y_clamp - 1.5}]
+rect m1 [expr {$x_clamp - 1.8}] [expr {$y_clamp - 0.5}] [expr {$x_clamp - 0.28}] [expr {$y_clamp + 0.5}]
+rect m1 [expr {$x_clamp - 1.8}] [expr {$y_clamp_gnd - 0.2}] [expr {$x_clamp - 1.4}] [expr {$y_clamp + 0.5}]
+via1 [expr {$x_clamp - 1.6}] $y_clamp_gnd
+hwire m2 $x_ground [expr {$x_clamp - 1.6}] $y_clamp_gnd
+rect m1 [expr {$x_clamp + 0.28}] [expr {$y_clamp - 0.5}] [expr {$x_clamp + 1.8}] [expr {$y_clamp + 0.5}]
+rect m1 [expr {$x_clamp + 1.4}] [expr {$y_clamp - 0.5}] [expr {$x_clamp + 1.8}] [expr {$y_out1(1) + 0.2}]
+via1 [expr {$x_clamp + 1.6}] $y_out1(1)
+hwire m2 [expr {$x_clamp + 1.6}] $x_out1_start(1) $y_out1(1)
+set y_release [expr {$y_clamp + 0.95}]
 via1 $x_clamp $y_release
 hwire m2 $x_left $x_clamp $y_release
 
@@ -298,25 +337,22 @@ vwire m2 $x_off [expr {$y_bias + 0.95}] $y_enable
 # IB_EA bar over the gate contacts, tracks and the tail trunk
 rect m1 $x_left [expr {$y_bias + 2.705}] [expr {$x_bias_last + 1.98}] [expr {$y_bias + 2.935}]
 hwire m2 $x_left $x_rl $y_vin
-hwire m2 0.5 [expr {$x_bias_last + $bias_strip}] $y_tail_a
+hwire m2 $x_tail [expr {$x_bias_last + $bias_strip}] $y_tail_a
 hwire m2 $x_left $x_pullup $y_enable
-via2 0.5 $y_tail_a
-via2 0.5 $y_tail_b
-vwire m3 0.5 $y_tail_b $y_tail_a
 
 # ----------------------------------------------------------------------
 # Trunks
 # ----------------------------------------------------------------------
 set y_rx_low  46.5
 set y_rx_high 47.5
-set y_cc      12.0
-foreach y [list [expr {$y_stage_a + 1.2}] [expr {$y_stage_b + 1.2}] $y_gnd_c] {
+set y_cc      24.0
+foreach y [list [expr {$y_stage_a + 1.2}] [expr {$y_stage_b + 1.2}] $y_gnd_c $y_clamp_gnd] {
     via2 $x_ground $y
 }
-vwire m3 $x_ground [expr {$y_stage_a + 1.2}] $y_gnd_c
-foreach y [list $y_bar_c $y_diode_b $y_rx_low] { via2 $x_diode $y }
+vwire m3 $x_ground [expr {$y_stage_a + 1.2}] $y_clamp_gnd
+foreach y [list $y_bar_c $y_diode(1) $y_diode(2) $y_rx_low] { via2 $x_diode $y }
 vwire m3 $x_diode $y_bar_c $y_rx_low
-foreach y [list $y_out1_c $y_out1_b $y_rx_high $y_cc] { via2 $x_out1 $y }
+foreach y [list $y_out1_c $y_out1(1) $y_out1(2) $y_rx_high $y_cc] { via2 $x_out1 $y }
 vwire m3 $x_out1 $y_band $y_rx_high
 foreach y [list [expr {$y_stage_a - 1.2}] [expr {$y_stage_b - 1.2}] $y_tail_a] { via2 $x_gate $y }
 vwire m3 $x_gate [expr {$y_stage_a - 1.2}] $y_tail_a
@@ -345,7 +381,10 @@ hwire m2 $x_out1 [expr {$x_rx + 2.905}] $y_rx_high
 # ----------------------------------------------------------------------
 place XRL res_high_po_0p35 {l 41.7} $x_rl 21.5
 place XRZ res_high_po_0p35 {l 18} $x_rz 8.8
-via1 $x_rl $y_vin
+# VIN down from its track to the top contact
+set y_rl_top 43.3
+via1 $x_rl $y_rl_top
+vwire m2 $x_rl $y_rl_top $y_vin
 via1 $x_rl [expr {$y_stage_a - 1.2}]
 via1 $x_rz [expr {$y_stage_a - 1.2}]
 hwire m2 $x_gate $x_rz [expr {$y_stage_a - 1.2}]
@@ -353,7 +392,7 @@ hwire m2 $x_gate $x_rz [expr {$y_stage_a - 1.2}]
 # ----------------------------------------------------------------------
 # Miller capacitor XCC: top plate zero, bottom plate out1
 # ----------------------------------------------------------------------
-set y_cc_centre 16.0
+set y_cc_centre 28.0
 set cc_half     6.0
 place XCC cap_mim_m3_1 {w 12 l 12} $x_cc $y_cc_centre
 set y_zero 18.8
@@ -362,7 +401,8 @@ via1 $x_rz $y_zero
 via2 $x_rz $y_zero
 hwire m3 $x_rz $x_zero $y_zero
 via3 $x_zero $y_zero
-rect m4 $x_zero [expr {$y_zero - 0.3}] [expr {$x_cc - $cc_half}] [expr {$y_zero + 0.3}]
+# Narrow met4 strip up into the top plate
+rect m4 [expr {$x_zero - 0.3}] [expr {$y_zero - 0.3}] [expr {$x_zero + 0.3}] [expr {$y_cc_centre - $cc_half + 0.5}]
 hwire m2 $x_out1 [expr {$x_cc + $cc_half - 0.2}] $y_cc
 via2 [expr {$x_cc + $cc_half - 0.2}] $y_cc
 
