@@ -86,15 +86,15 @@ N -420 -650 -440 -650 {lab=VREFH}
 N -440 -650 -440 -580 {lab=VREFH}
 N -380 -620 -380 -480 {lab=diode}
 T {M2A to M2D matched to the FB side} -1000 -470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} -200 -650 0 0 {name=MSS W=7 L=2 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -200 -650 0 0 {name=MSS W=7 L=2 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 N -180 -680 -180 -740 {lab=tail}
 N -180 -650 -150 -650 {lab=tail}
 N -150 -650 -150 -740 {lab=tail}
 N -220 -650 -240 -650 {lab=VSS}
 N -240 -650 -240 -550 {lab=VSS}
 N -180 -620 -180 -480 {lab=diode}
-T {soft-start reference,
-lower gate wins} -170 -620 0 0 0.2 0.2 {}
+T {soft-start reference, eight units
+as the FB side, lower gate wins} -170 -620 0 0 0.2 0.2 {}
 N -980 -480 -180 -480 {lab=diode}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 -650 0 0 {name=M1A W=7 L=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 N 120 -680 120 -740 {lab=tail}
@@ -139,21 +139,21 @@ N -40 -450 -40 -430 {lab=diode}
 N -40 -370 -40 -350 {lab=out1}
 N -40 -350 120 -350 {lab=out1}
 N 120 -480 120 -260 {lab=out1}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} -900 -160 0 0 {name=M3A W=7 L=4 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -900 -160 0 0 {name=M3A W=8 L=4 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 N -880 -190 -880 -230 {lab=diode}
 N -920 -160 -940 -160 {lab=diode}
 N -940 -160 -940 -230 {lab=diode}
 N -880 -130 -880 -100 {lab=GND}
 N -880 -160 -850 -160 {lab=GND}
 N -850 -160 -850 -100 {lab=GND}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} -700 -160 0 0 {name=M3B W=7 L=4 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -700 -160 0 0 {name=M3B W=8 L=4 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 N -680 -190 -680 -230 {lab=diode}
 N -720 -160 -740 -160 {lab=diode}
 N -740 -160 -740 -230 {lab=diode}
 N -680 -130 -680 -100 {lab=GND}
 N -680 -160 -650 -160 {lab=GND}
 N -650 -160 -650 -100 {lab=GND}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} -500 -160 0 0 {name=M3C W=7 L=4 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -500 -160 0 0 {name=M3C W=8 L=4 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 N -480 -190 -480 -230 {lab=diode}
 N -520 -160 -540 -160 {lab=diode}
 N -540 -160 -540 -230 {lab=diode}
@@ -161,24 +161,26 @@ N -480 -130 -480 -100 {lab=GND}
 N -480 -160 -450 -160 {lab=GND}
 N -450 -160 -450 -100 {lab=GND}
 T {M3A to M3C three units of two, L 4
-for matching and noise, W 7 centres
-the systematic offset over corners} -960 -80 0 0 0.2 0.2 {}
+for matching and noise; W 8 sets the
+diode level against the second stage's
+gate level, PG margin at ss_cold
+against GATE's hold at release} -960 -80 0 0 0.2 0.2 {}
 N -940 -230 460 -230 {lab=diode}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 -160 0 0 {name=M4A W=7 L=4 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 -160 0 0 {name=M4A W=8 L=4 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 N 120 -190 120 -260 {lab=out1}
 N 80 -160 60 -160 {lab=diode}
 N 60 -160 60 -230 {lab=diode}
 N 120 -130 120 -100 {lab=GND}
 N 120 -160 150 -160 {lab=GND}
 N 150 -160 150 -100 {lab=GND}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 -160 0 0 {name=M4B W=7 L=4 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 -160 0 0 {name=M4B W=8 L=4 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 N 320 -190 320 -260 {lab=out1}
 N 280 -160 260 -160 {lab=diode}
 N 260 -160 260 -230 {lab=diode}
 N 320 -130 320 -100 {lab=GND}
 N 320 -160 350 -160 {lab=GND}
 N 350 -160 350 -100 {lab=GND}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 -160 0 0 {name=M4C W=7 L=4 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 -160 0 0 {name=M4C W=8 L=4 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 N 520 -190 520 -260 {lab=out1}
 N 480 -160 460 -160 {lab=diode}
 N 460 -160 460 -230 {lab=diode}

@@ -338,6 +338,11 @@ kick and a redrawn array for a 1.1 degree margin. None is taken, so row gmz_phas
 signoff/pending. The loop keeps 66.0 degrees or more of phase margin at the hot crossings, so the
 row's budget of one 10 MHz pole is broken without the regulator losing its margin.
 
+The power-good margin of note 1.32 was met in the amplifier, so the Gm(s) cell did not change.
+Its lag at 7 MHz, 2.4 V and 85 C reads 41.3 degrees at ss, 37.9 at tt and 35.4 at ff on the
+extracted cell after notes 1.31 to 1.34 (`signoff sim signoff/navela.toml gmz`), as before,
+because that copy of the cell drives a held FB and sees neither the divider nor the FB filter.
+
 1.27 Model too slow in Icarus
 ----------------------------
 
@@ -355,9 +360,10 @@ The first parameter extraction matched three targets of the measured amplifier i
 unity-gain frequency, its -3 dB corner and its phase at unity gain) by bisection on gm1, C1 and
 Cg. On a known two-stage response it returned C1 and Cg 27% and 12% off after four rounds, and
 drifted to C1 = 0 after ten, because C1 and Cg trade against each other at the three points.
-The fit is now a Levenberg-Marquardt least-squares match of log gain and phase from 100 Hz to
-twice the unity-gain frequency. It returns the known response's values exactly, and on the tt
-amplifier stays within 1.5 dB and 4 degrees of the measured transfer up to 10 MHz.
+The fit then became a Levenberg-Marquardt least-squares match of log gain and phase from 100 Hz
+to twice the unity-gain frequency. It returned the known response's values exactly, and on the tt
+amplifier stayed within 1.5 dB and 4 degrees of the measured transfer up to 10 MHz, but C1 and Cg
+still traded against each other over the corners. Note 1.35 replaces the fit by measurements.
 
 1.29 Constant input in the routed sequencer
 -------------------------------------------
@@ -394,6 +400,150 @@ phase margin is 61.3 degrees at ss_cold (51.6 before), PSRR at 100 kHz is 32.7, 
 ss_cold, tt and ff_hot, the undershoot at ff_hot fell from 15.3 to 13.5 mV, and the amplifier's
 A0 beta p1 stays at 4.9 MHz or less against its 8 MHz row. nv_ea shrank to 93.7 x 53.3 um and
 still passes DRC and LVS.
+
+1.31 Loop plateau at high line
+------------------------------
+
+At ss, 3.6 V and -20 C the stb grid read 39.1 degrees at 10 mA with 1 ohm ESR, for 1 uF and for
+4.7 uF, with the crossing near 10 MHz. Above the ESR zero the amplifier's gain falls at the rate
+at which the Gm(s) feedback rises, so the loop gain lay on a plateau near 0 dB from 1 to 10 MHz.
+An open-loop run of the extracted core at 10 mA, 1 uF and 1 ohm, with the output sensed through
+a 1 MH inductor, split the loop into the amplifier (FB to GATE), the pass device with the output
+network (GATE to VOUT) and the feedback (VOUT to FB). Between 2.4 and 3.6 V at ss and -20 C the
+amplifier was unchanged within 0.3 dB. The pass device's gain rose by 1.1 dB, since its
+transconductance at 10 mA grows with its drain voltage, and the feedback rose by 0.5 dB with 8
+degrees less lag at 10 MHz, because the Gm(s) cell is faster with more supply. Together they
+lifted the plateau from +1.6 to +2.9 dB at 1 MHz and moved the crossing from 4.8 to 11.1 MHz.
+There the feedback lags an ideal zero by 77 degrees, most of it the Gm(s) cell's boost loop near
+15 MHz, and the amplifier lags a single pole by 49 degrees.
+
+Changes were run on that open-loop deck at ss, 3.6 V and -20 C, first on the drawn amplifier and
+then on the amplifier of note 1.32 as a schematic, both with the extracted Gm(s) cell. The table
+gives the phase margin, the plateau's largest gain from 1 to 10 MHz and the largest gain above
+100 kHz where the phase margin would be under 45 degrees, that is how far the plateau may still
+rise before a crossing on it loses its margin. The last column is the worst case without ESR,
+10 mA into 4.7 uF at ss_cold and 2.4 V, which the same change costs.
+
+=====================  ==========================  ========  =========  ==========  ========
+Amplifier              Change                      Margin    Plateau    Gain under  No-ESR
+                                                                        45 deg      margin
+=====================  ==========================  ========  =========  ==========  ========
+drawn                  none                        35.1 deg  +2.9 dB    0.0 dB      61.2 deg
+drawn                  Miller capacitor 16 um      144.6     -0.6       -1.7        51.8
+drawn                  Miller capacitor 17 um      136.7     -1.1       -1.7        49.7
+drawn                  nulling resistor 10 kohm    60.1      +2.9       -0.9        61.2
+drawn                  nulling resistor 4.4 kohm   69.6      +2.9       -0.6        61.2
+note 1.32, 4.4 kohm    none                        75.8      +4.3       -1.8        62.7
+note 1.32, 4.4 kohm    second stage L 1, same W/L  29.3      +5.5       +0.5        not run
+note 1.32, 4.4 kohm    FB capacitor 1.15 pF        92.3      +3.8       -5.9        61.1
+note 1.32, 20 kohm     FB capacitor 2.3 pF         96.0      +2.7       -9.0        59.6
+note 1.32, 4.4 kohm    FB capacitor 3.2 pF         93.3      +1.7       -10.6       58.3
+=====================  ==========================  ========  =========  ==========  ========
+
+A larger Miller capacitor lowers the plateau but moves the no-ESR crossing below the Gm(s) zero,
+and still leaves a hump near 12 MHz where the Gm(s) cell's boost loop peaks. A smaller nulling
+resistor or a faster second stage only moves the crossing along the plateau, towards the Gm(s)
+cell's lag. A capacitor from FB to GND puts a pole at
+1/(2 pi R_th C) with the divider's Thevenin resistance of 34 to 38 kohm, which ends the plateau
+near 2 MHz, so the loop crosses at 3 to 6 MHz while the feedback still leads. The divider now
+holds 2.3 pF (34 x 34 um MIM, top plate on FB). This sets aside the plan's budget of an FB pole
+at 30 MHz or more. That budget was meant to keep a crossing near 9 MHz clear of extra lag, and
+with the plateau ended at 2 MHz no crossing lies there. The Miller capacitor and nulling resistor
+are unchanged. The stb bench prints the plateau's largest gain from 1 to 10 MHz (plateau_db) and
+the gain under 45 degrees (gain_under_45_db) beside pm_deg, and row phase_margin_high_line holds
+the grid at 3.6 V and -20 C at every corner.
+
+1.32 Power-good margin at three sigma
+-------------------------------------
+
+The accuracy run's samples at ss_cold put the settled output at 1 mA within three sigma of the
+98% power-good trip. Thirty mismatch samples of the extracted core at ss_cold, 3.0 V and 1 mA,
+with sense sources on the Gm(s) cell's FB pin and the divider's top, split each sample's output
+error into its sources. The table gives each source's mean and sigma at VOUT.
+
+==========================================  ===========  ===========
+Source                                      Mean         Sigma
+==========================================  ===========  ===========
+amplifier offset, times 1 + R_top/R_C       -11.4 mV     9.5 mV
+divider ratio                               +0.3 mV      2.5 mV
+Gm(s) DC current through R_top              +0.9 mV      2.2 mV
+VREFH (half-reference divider)              -0.8 mV      0.7 mV
+rising trip of pg_cmp                       1763.4 mV    2.3 mV
+margin, settled output minus trip           1.43%        0.60%
+==========================================  ===========  ===========
+
+The margin at mean - 3 sigma was -0.37%. The amplifier made most of both the spread and the
+systematic error. Runs of schematic variants of the amplifier on 30 samples each gave its sigma
+as 9.9 mV as drawn, 8.0 mV with the input pair doubled, 7.6 mV with the mirror at L 4, and 4.8 mV
+with both. The systematic part comes from the first stage's finite gain. The second stage must
+sink VSG_pass/R_L, which spreads over the corners, while the mirror's diode level follows the tail
+current, so out1 stands off the diode level by an amount that the first stage's gain of about 16
+refers to the input. The nominal error at VOUT was -8.4, -1.6 and +8.8 mV at ss_cold, tt and
+ff_hot. A mirror of W 5 L 4 moved it to +5.4, +13.8 and +25.6 mV, and W 10 L 4 to -9.4, -2.4
+and +7.2 mV. The mirror is now W 7 L 4, which gives -2.6, +5.1 and +15.8 mV, and the input pair
+is eight units of W 7 L 2 a side. The new row pg_margin holds the margin at mean - 3 sigma over
+30 samples at each corner at 0.3% or more.
+
+1.33 Output noise
+-----------------
+
+The first .noise run gave 135.0, 130.1 and 138.9 uVrms from 10 Hz to 100 kHz at tt, ss_cold and
+ff_hot, against the own row of 100 uVrms. The kit's poly resistors make the expected noise in
+ngspice (two res_high_po_1p41 units in parallel gave 7.7180 nV/sqrt(Hz) at 27 C, equal to
+4kT R/2). Flicker noise sets the density below about 3 kHz, but 77% of the power lies between
+10 and 100 kHz, and 75% of the whole is thermal. The half-reference divider's 0.5 Mohm, gained
+by three to the output, gave 39.5%, the amplifier's NMOS mirror 25.1% (78% of it flicker) and
+the Gm(s) cell's NMOS reference stack 13.4%. The amplifier of note 1.32 with the FB capacitor of
+note 1.31 gave 121.9 uVrms at tt. A MIM from VREFH to GND, which with the divider's 0.5 Mohm
+makes a low-pass filter, then gave 96.7 uVrms with 20 pF (100.5 at ff_hot) and 92.8 with 39 pF
+(95.6 at ff_hot). A mirror of W 14 L 8 on top gained only 0.5 uV more. nv_ref now holds 39 pF
+(140 x 140 um), whose 19 us time constant settles well inside the sequencer's bias wait.
+After these changes the Gm(s) cell's reference stack is the largest single source (35% at tt),
+and the amplifier makes 21%.
+
+1.34 Bench repairs
+------------------
+
+The gmz and aux benches now hold nv_div itself. The loop zero fz_khz is 1/(2 pi R_top C_eff)
+with R_top measured at the corner, 102.4, 113.5 and 90.8 kohm at tt, ss_cold and ff_hot, where
+the fixed 100 kohm had read 175.1 kHz at ss_cold for 154.3. ngspice joins any node named GND to
+ground, subcircuit ports too, so a sense source at nv_div's bottom port read 0 A. The current is
+sensed at the divider's top.
+
+The load-step bench took its overshoot against the level at 10 mA, so it read the load
+regulation (8.8, 6.8 and 12.3 mV). After the release to 50 uA the output climbs back from below
+with a time constant of about 20 us at tt and 40 us at ff_hot and never rises above its settled
+level. The run now lasts 240 us, the shortest at which ff_hot settles within 0.1 mV, and the
+overshoot is taken against the level from 230 to 240 us.
+
+The noise bench selects Sparse 1.3, because ngspice-45 refuses .noise under KLU, and gives VIN an
+AC value, without which .noise stops without convergence. The kit's fully-on 5 V NMOS switches
+in the shifters and the comparator get negative thermal noise. Their sum is -6.7e-17 V2 against
+a total of 1.8e-8 V2, so the figure is unaffected.
+
+The power-good margin bench forces the output through a source of 1 mohm once the sample has
+settled and ramps it up through the trip window at 0.05 mV/us. A DC sweep took 46 s a run,
+because every point of it ran gmin stepping, and the ramp takes 8 s. The comparator's delay
+reads the trip 0.34 mV above the DC sweep's value at ss_cold, on the safe side.
+
+1.35 Model parameters from their own measurements
+-------------------------------------------------
+
+The fit of note 1.28 left gm1, C1 and Cg free against the measured GATE/FB transfer and took the
+tail current as 2 n Vt gm1. C1 and Cg traded against each other: C1 read 0.26, 0.53 and 2.39 pF
+and Cg 11.5, 7.1 and 2.27 pF at ss_cold, tt and ff_hot, and the tail read 2.15 uA at tt where it
+carries 5.94 uA. The model bench now copies nv_ea from the netlist with sense sources in its tail
+and second stage, found by their nets, and reads both currents at the operating point. Two AC
+injections in the loop deck give the admittance matrix of out1 and GATE, and each parameter is
+one entry of it, so none is fitted. The matrix also shows 0.10 pF from out1 to GATE beside the
+Miller capacitor (the second stage's Cgd and wiring), which the model holds as ea_cx. The second
+stage runs in weak inversion, so its current now grows exponentially with out1 at the measured
+gm2/I2 (16.9 /V at tt). With a linear law the model fell 8.57 mV against the transistors' 9.71 mV
+into 4.7 uF without ESR, and now 9.85 mV. The slew deck's DC sweep ran gmin stepping at each of
+its 101 points, so it now takes 9 points, and the model bench runs in about 45 s a corner
+instead of 60 to 85 s. The new row model_loop_undershoot compares the step into 4.7 uF without
+ESR, where the loop sets the answer. Most of that figure is the settled drop at 10 mA, so the
+bench also prints both settled levels.
 
 2. Run Times
 ============
