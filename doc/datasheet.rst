@@ -196,15 +196,16 @@ adds to these figures.
 =========
 
 The error amplifier and the Gm(s) cell are drawn by the Magic scripts in layout/ with the kit's
-device generators. The amplifier's input pair and soft-start device share two cross-coupled
-common-centroid rows with dummies at both ends, and C1 is four units in common centroid inside a
-ring of dummy plates. Both pass DRC in KLayout and Magic and match their schematics in LVS. The
-table gives their size from the sign-off runs of signoff/nv_ea.toml and signoff/nv_gmz.toml.
+device generators. The amplifier's input pair and soft-start device, eight units each, share two
+cross-coupled common-centroid rows with dummies at both ends, and C1 is four units in common
+centroid inside a ring of dummy plates. Both pass DRC in KLayout and Magic and match their
+schematics in LVS. The table gives their size from the sign-off runs of signoff/nv_ea.toml and
+signoff/nv_gmz.toml.
 
 ======  ===============  ============  =============
 Cell    Size             Area          Extracted MOS
 ======  ===============  ============  =============
-nv_ea   92.8 x 64.3 um   5,969 um2     89
+nv_ea   92.8 x 64.3 um   5,969 um2     93
 nv_gmz  348.7 x 75.0 um  26,167 um2    93
 ======  ===============  ============  =============
 

@@ -82,7 +82,7 @@ set y_mirror    18.0
 set y_input(1)  31.5         ;# lower input row
 set y_input(2)  43.5         ;# upper input row
 set y_bias      55.5
-set x_centre    23.595       ;# centre of the matched rows
+set x_centre    23.595       ;# centre of the mirror and second stage
 
 set x_diode     56.0         ;# right trunks
 set x_out1      57.2
@@ -99,8 +99,10 @@ set bias_strip   2.145       ;# W 5 L 4 pfet
 set pullup_strip 0.395       ;# W 5 L 0.5 pfet
 set finger       2.29        ;# W 5 L 2 nfet finger pitch
 set stage_ring   25.855      ;# 22-finger nfet guard-ring contact
-set mirror_pitch 4.29        ;# W 7 L 4 nfet finger pitch
+set mirror_pitch 4.29        ;# W 8 L 4 nfet finger pitch
 set mirror_ring  30.70       ;# 14-finger nfet guard-ring contact
+set mirror_gate  4.275       ;# its top gate contacts
+set mirror_strip 4.0         ;# top of its source and drain strips
 
 # Input row tracks: tail towards the buses, out1 away from FB.
 # Row 1 takes its top gate contacts, row 2 its bottom ones.
@@ -119,7 +121,7 @@ set bus(VSS)    [expr {$y_input(1) + 7.15}]
 # Mirror row tracks and gate bar
 set y_gnd_c     [expr {$y_mirror - 1.5}]
 set y_out1_c    [expr {$y_mirror + 1.0}]
-set y_bar_c     [expr {$y_mirror + 3.775}]
+set y_bar_c     [expr {$y_mirror + $mirror_gate}]
 
 # Bias row tracks
 set y_vin       [expr {$y_bias - 1.2}]
@@ -131,19 +133,24 @@ set y_enable    [expr {$y_bias + 4.8}]
 # Input rows: FB, VREFH and soft-start units, cross-coupled
 # ----------------------------------------------------------------------
 # A = XM1 (FB), B = XM2 (VREFH), S = XMSS (VSS), D = dummy. Each row is
-# mirror-symmetric and row 2 swaps A and B, so A and B alternate in both
-# directions and the A, B and S centroids all fall on the block centre.
-set input_pattern(1) {D A B A B S S B A B A D}
-set input_pattern(2) {D B A B A S S A B A B D}
-set input_count   12
+# mirror-symmetric with four units of each kind, and row 2 swaps A and
+# B, so the A, B and S centroids all fall on the rows' centre. S takes
+# the places beside the end dummies, which keeps A and B off the row
+# ends and shortens the FB bus.
+set input_pattern(1) {D S A B S A B B A S B A S D}
+set input_pattern(2) {D S B A S B A A B S A B S D}
+set input_count   14
 set input_pitch   3.63       ;# guard rings overlap by one tap width
 set input_params  {w 7 l 2 nf 1 guard 1}
-set x_input0      [expr {$x_centre - ($input_count - 1) * $input_pitch / 2}]
+# Rows one pitch right of the mirror centre, clear of the clamp XMCL
+set x_input_centre [expr {$x_centre + $input_pitch}]
+set x_input0      [expr {$x_input_centre - ($input_count - 1) * $input_pitch / 2}]
 set x_input_last  [expr {$x_input0 + ($input_count - 1) * $input_pitch}]
-# Schematic instances of mult 2: one unit of each in either row
+# Schematic instances: one unit of each mult 2 in either row, XMSS
+# (mult 8) as four units a row
 set name(A) {XM1A XM1B XM1C XM1D}
 set name(B) {XM2A XM2B XM2C XM2D}
-set name(S) {XMSS_0 XMSS_1}
+set name(S) {XMSS_0 XMSS_1 XMSS_2 XMSS_3}
 array set bus_end [list FB $x_left VREFH $x_left VSS $x_left]
 
 foreach row {1 2} {
@@ -182,8 +189,8 @@ foreach row {1 2} {
     }
     hwire m2 [expr {$x_input0 - $input_ring}] [expr {$x_input_last + $input_ring}] $y_tail($row)
     set first(A) [lsearch $input_pattern($row) A]
-    set first(B) [lsearch $input_pattern($row) B]
-    hwire m2 [expr {$x_input0 + $first(B) * $input_pitch + $input_strip}] $x_diode $y_diode($row)
+    set first(diode) [lsearch -regexp $input_pattern($row) {^[BS]$}]
+    hwire m2 [expr {$x_input0 + $first(diode) * $input_pitch + $input_strip}] $x_diode $y_diode($row)
     set x_out1_start($row) [expr {$x_input0 + $first(A) * $input_pitch + $input_strip}]
     hwire m2 $x_out1_start($row) $x_out1 $y_out1($row)
 }
@@ -209,14 +216,14 @@ vwire m3 $x_tail $y_tail(1) $y_tail_a
 set drain_pattern {a b b a a b}
 set mirror_fingers 14
 set mirror_half   [expr {$mirror_fingers / 2}]
-place XMIRROR nfet_g5v0d10v5 "w 7 l 4 nf $mirror_fingers guard 1 viagl 100 viagr 100" $x_centre $y_mirror
+place XMIRROR nfet_g5v0d10v5 "w 8 l 4 nf $mirror_fingers guard 1 viagl 100 viagr 100" $x_centre $y_mirror
 
 for {set k 0} {$k <= $mirror_fingers} {incr k} {
     set x [expr {$x_centre + ($k - $mirror_half) * $mirror_pitch}]
     if {$k % 2 == 0 && $k >= 2 && $k <= $mirror_fingers - 2} {
         if {[lindex $drain_pattern [expr {($k - 2) / 2}]] eq "a"} {
             # Diode: drain joins the gate bar
-            rect m1 [expr {$x - 0.115}] [expr {$y_mirror + 3.4}] [expr {$x + 0.115}] [expr {$y_mirror + 3.7}]
+            rect m1 [expr {$x - 0.115}] [expr {$y_mirror + $mirror_strip - 0.1}] [expr {$x + 0.115}] [expr {$y_mirror + $mirror_gate - 0.075}]
         } else {
             via1 $x $y_out1_c
             lappend x_output $x
@@ -231,14 +238,14 @@ foreach side {-1 1} {
     set outer [expr {$x_centre + $side * $mirror_half * $mirror_pitch}]
     set outer_edge [expr {$outer + $side * 0.115}]
     set inner [expr {$x_centre + $side * (($mirror_half - 1) * $mirror_pitch + 0.165)}]
-    rect m1 [expr {min($outer_edge, $inner)}] [expr {$y_mirror + 3.66}] [expr {max($outer_edge, $inner)}] [expr {$y_mirror + 3.89}]
-    rect m1 [expr {$outer - 0.115}] [expr {$y_mirror + 3.4}] [expr {$outer + 0.115}] [expr {$y_mirror + 3.7}]
+    rect m1 [expr {min($outer_edge, $inner)}] [expr {$y_bar_c - 0.115}] [expr {max($outer_edge, $inner)}] [expr {$y_bar_c + 0.115}]
+    rect m1 [expr {$outer - 0.115}] [expr {$y_mirror + $mirror_strip - 0.1}] [expr {$outer + 0.115}] [expr {$y_bar_c - 0.075}]
     via1 [expr {$x_centre + $side * $mirror_ring}] $y_gnd_c
 }
 # Gate bar over the twelve active fingers, diode out on met2 from the
 # middle of the last active finger's contact
 set x_bar_via [expr {$x_centre + ($mirror_half - 1.5) * $mirror_pitch}]
-rect m1 [expr {$x_centre - $x_bar_edge}] [expr {$y_mirror + 3.66}] [expr {$x_centre + $x_bar_edge}] [expr {$y_mirror + 3.89}]
+rect m1 [expr {$x_centre - $x_bar_edge}] [expr {$y_bar_c - 0.115}] [expr {$x_centre + $x_bar_edge}] [expr {$y_bar_c + 0.115}]
 via1 $x_bar_via $y_bar_c
 hwire m2 $x_bar_via $x_diode $y_bar_c
 hwire m2 $x_ground [expr {$x_centre + $mirror_ring}] $y_gnd_c

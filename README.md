@@ -112,7 +112,7 @@ table gives their size from those runs.
 
 | Cell   | Size            | Area (signoff)  | Extracted MOS | Matching                                              |
 |--------|-----------------|-----------------|---------------|-------------------------------------------------------|
-| nv_ea  | 92.8 x 64.3 um  | 5,969 um2       | 89            | input pair in two cross-coupled rows with end dummies, NMOS mirror interleaved by fingers |
+| nv_ea  | 92.8 x 64.3 um  | 5,969 um2       | 93            | input pair and soft-start device, eight units each, in two cross-coupled rows with end dummies, NMOS mirror interleaved by fingers |
 | nv_gmz | 348.7 x 75.0 um | 26,167 um2      | 93            | C1 as four units in common centroid inside a dummy ring, mirror units interleaved around their references |
 
 ![nv_ea layout](doc/nv_ea_layout.png)
