@@ -418,7 +418,8 @@ There the feedback lags an ideal zero by 77 degrees, most of it the Gm(s) cell's
 15 MHz, and the amplifier lags a single pole by 49 degrees.
 
 Changes were run on that open-loop deck at ss, 3.6 V and -20 C, first on the drawn amplifier and
-then on the amplifier of note 1.32 as a schematic, both with the extracted Gm(s) cell. The table
+then on the amplifier of note 1.32 as a schematic with its mirror at W 7 (before note 1.36), both
+with the extracted Gm(s) cell. The table
 gives the phase margin, the plateau's largest gain from 1 to 10 MHz and the largest gain above
 100 kHz where the phase margin would be under 45 degrees, that is how far the plateau may still
 rise before a crossing on it loses its margin. The last column is the worst case without ESR,
@@ -480,9 +481,11 @@ sink VSG_pass/R_L, which spreads over the corners, while the mirror's diode leve
 current, so out1 stands off the diode level by an amount that the first stage's gain of about 16
 refers to the input. The nominal error at VOUT was -8.4, -1.6 and +8.8 mV at ss_cold, tt and
 ff_hot. A mirror of W 5 L 4 moved it to +5.4, +13.8 and +25.6 mV, and W 10 L 4 to -9.4, -2.4
-and +7.2 mV. The mirror is now W 7 L 4, which gives -2.6, +5.1 and +15.8 mV, and the input pair
-is eight units of W 7 L 2 a side. The new row pg_margin holds the margin at mean - 3 sigma over
-30 samples at each corner at 0.3% or more.
+and +7.2 mV. W 7 L 4 gave -2.6, +5.1 and +15.8 mV, but the wake then drew up to 23 mA at ff_hot (note 1.36).
+The mirror is now W 8 L 4, which gives -5.2, +2.2 and +12.5 mV, and the input pair is eight units
+of W 7 L 2 a side. The new row pg_margin holds the margin at mean - 3 sigma over 30 samples at
+each corner at 0.3% or more. On the schematic amplifier it read 0.68% at ss_cold with W 7, 0.55%
+with W 8 and 0.33% with W 10.
 
 1.33 Output noise
 -----------------
@@ -493,13 +496,20 @@ ngspice (two res_high_po_1p41 units in parallel gave 7.7180 nV/sqrt(Hz) at 27 C,
 4kT R/2). Flicker noise sets the density below about 3 kHz, but 77% of the power lies between
 10 and 100 kHz, and 75% of the whole is thermal. The half-reference divider's 0.5 Mohm, gained
 by three to the output, gave 39.5%, the amplifier's NMOS mirror 25.1% (78% of it flicker) and
-the Gm(s) cell's NMOS reference stack 13.4%. The amplifier of note 1.32 with the FB capacitor of
-note 1.31 gave 121.9 uVrms at tt. A MIM from VREFH to GND, which with the divider's 0.5 Mohm
+the Gm(s) cell's NMOS reference stack 13.4%. The amplifier of note 1.32 with its mirror at W 7 and the
+FB capacitor of note 1.31 gave 121.9 uVrms at tt. A MIM from VREFH to GND, which with the divider's 0.5 Mohm
 makes a low-pass filter, then gave 96.7 uVrms with 20 pF (100.5 at ff_hot) and 92.8 with 39 pF
-(95.6 at ff_hot). A mirror of W 14 L 8 on top gained only 0.5 uV more. nv_ref now holds 39 pF
-(140 x 140 um), whose 19 us time constant settles well inside the sequencer's bias wait.
-After these changes the Gm(s) cell's reference stack is the largest single source (35% at tt),
-and the amplifier makes 21%.
+(95.6 at ff_hot). A mirror of W 14 L 8 on top gave 89.3 and 92.3 uVrms at tt and ff_hot, 3.5 uV
+less for four times the mirror's area and a mirror row about 130 um wide, and was not taken.
+nv_ref now holds 39 pF (140 x 140 um), whose 19 us time constant settles well inside the
+sequencer's bias wait. After these changes the Gm(s) cell's NMOS and PMOS reference stacks make
+44% of the power at tt, their bias from nv_bias 13% and the amplifier 21%.
+
+At 2.4 V and 85 C the noise rises to 100.6 uVrms at tt and 104.5 at ss (extracted core), where
+the Gm(s) cell and its bias make 60% of the power. A MIM of 10, 20 and 40 pF on the Gm(s) cell's
+NMOS bias node, which filters its reference stack's noise above 180 kHz only, gave 102.9, 103.2
+and 103.9 uVrms at ss, 2.4 V and 85 C on the extracted cell, no gain. Row output_noise_hot holds
+that case and stays in signoff/pending.
 
 1.34 Bench repairs
 ------------------
@@ -544,6 +554,22 @@ its 101 points, so it now takes 9 points, and the model bench runs in about 45 s
 instead of 60 to 85 s. The new row model_loop_undershoot compares the step into 4.7 uF without
 ESR, where the loop sets the answer. Most of that figure is the settled drop at 10 mA, so the
 bench also prints both settled levels.
+
+1.36 Soft-start device left at half the reference side
+------------------------------------------------------
+
+The first redraw doubled the amplifier's FB and VREFH input devices to eight units and left the
+soft-start device on VSS at four. During the ramp the lower of VREFH and VSS takes the reference
+side's current, so four VSS units had to carry what eight FB units carry, and the loop held FB
+37 to 59 mV above VSS. Before release VSS tracks FB, so at release the whole offset reached the
+amplifier at once, GATE fell from 3.6 V to 0.2 V within a microsecond and the wake drew 330 mA
+at ff_hot, 228 mA at tt and 137 mA at ss_cold on the extracted core. Runs to 160 us of the ff_hot
+wake deck with one change at a time gave 17.6 mA for the old amplifier, 319 mA with the pair
+doubled alone and 42 mA with the mirror at W 5 L 4 alone. The soft-start device is now eight
+units, as the FB side. The mirror's width then still set the peak, because at release out1 runs
+to the diode level, which stands above the second stage's gate level at ff_hot by the systematic
+offset of note 1.32. The same runs gave 23.1, 19.2, 18.1, 17.7 and 17.6 mA for W 7, 8, 8.5, 9
+and 10, so W 8 was taken.
 
 2. Run Times
 ============
