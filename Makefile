@@ -87,7 +87,7 @@ plots: all
 # Each block's shortest bench, and the wake, at the five crossings of process, supply, temperature
 # and passives that the three locked corners leave out. The table lands in build/crossings.
 CROSSINGS        := ss_hot,ff_low_hot,ff_low_cold,ss_passive_low,ff_passive_high
-CROSSING_BENCHES := bias bias_line ss ea gmz aux pg ls seq dropout iq stb loadstep psrr pd wake
+CROSSING_BENCHES := bias bias_line ss ea gmz aux pg ls seq dropout iq stb loadstep psrr noise pd wake
 
 crossings: all
 	set -o pipefail; signoff sim crossings/navela_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \

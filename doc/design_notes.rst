@@ -344,7 +344,7 @@ extracted cell after notes 1.31 to 1.34 (`signoff sim signoff/navela.toml gmz`),
 because that copy of the cell drives a held FB and sees neither the divider nor the FB filter.
 
 1.27 Model too slow in Icarus
-----------------------------
+-----------------------------
 
 The first real-number model solved its seven nodes by Gaussian elimination on a real matrix in
 an automatic task. Icarus took 0.5 ms a step, so the load-step bench, a wake at 20 ns steps and
@@ -574,27 +574,39 @@ and 10, so W 8 was taken.
 2. Run Times
 ============
 
-The whole-circuit runs were timed in one `signoff run signoff/navela.toml` with the extracted
-nv_ea and the lean nv_gmz of note 1.24 (before the start-up kick of note 1.25), one ngspice
-thread a run, with eight runs at a time on this machine and a second worker's runs beside them.
-The table gives the wall time of each, from the creation of its deck to the last line of its
-log.
+The runs of `signoff run signoff/navela.toml` were timed in the clean-clone CI run of these
+sources, with one ngspice thread a run, eight runs at a time on this machine and the two cell
+configurations run beside them. Each run's time is taken from the creation of its deck or command
+file to the last file it wrote, and the table sums them by bench. The sum is the time that the
+run would take on one core.
 
-============  ========  ============  =====================
-Run           Corner    Wall time     Simulated time
-============  ========  ============  =====================
-wake          tt        12.6 min      1200 us
-wake          ss_cold   11.7 min      1200 us
-wake          ff_hot    11.8 min      1200 us
-cycle         tt        15.5 min      1510 us
-supplies      each      7.0 min
-seq           each      3.4 min       720 us
-whole run     all       17.8 min      every bench
-============  ========  ============  =====================
+==================  ======  =========================================
+Bench               Runs    Summed time
+==================  ======  =========================================
+wake                3       37.2 min
+seq                 6       24.9 min
+supplies            3       20.0 min
+cycle               1       17.0 min
+stb                 6       10.5 min
+gmz                 16      8.5 min
+accuracy            30      7.3 min
+pg_margin           90      5.9 min
+planted faults      10      4.5 min
+model               3       2.9 min
+flow                1       1.5 min
+other benches       52      4.7 min
+whole run           221     144.8 min
+==================  ======  =========================================
 
-The whole of .ci/run on a clean clone of commit 8ae0808, with the model, logic and flow benches
-and the three planted faults added, took 25.7 minutes, with the three configurations run side by
-side. With the first drawn nv_gmz of 523 extracted MOS a wake run took 20 minutes and the cycle 29.
+The sum was 124 minutes before the high-line stb runs (5.3 minutes), the 90 power-good margin
+runs (5.9 minutes), the noise runs and the model's second step were added, and it stays within the
+160 minutes that keep CI inside its 120 minutes on a machine with two cores. The power-good margin bench
+ramps the forced output instead of sweeping it, which took its 90 runs from an estimated 69 to
+6 minutes (note 1.34), and the model bench's shorter slew sweep saved about 1 minute a corner
+(note 1.35). The whole of .ci/run on the clean clone, with the three configurations side by side,
+took 21.0 minutes of wall time.
+
+With the first drawn nv_gmz of 523 extracted MOS a wake run took 20 minutes and the cycle 29.
 The wake and cycle runs take a 0.2 us maximum step. With gear integration the sequencer bench
 gave the same sequence at 0.5, 1 and 2 us maximum steps in the same time, because the solver
 steps finely through every clock edge whatever the cap, so the cap was left as it was.

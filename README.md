@@ -25,52 +25,67 @@ nv_gmz are drawn in Magic, and every bench simulates their extracted netlists.
  PG <────┤          8-cycle power-good filter    │
          └───────────────────────────────────────┘
  VIN ─── nv_bias   beta multiplier with start-up ──> IB_EA, IB_GMZ, IB_PG, IB_SS
- VREF ── nv_ref    1:1 res_high_po divider ──> VREFH (0.6 V)
+ VREF ── nv_ref    1:1 res_high_po divider, 39 pF noise filter ──> VREFH (0.6 V)
          nv_ss     I_ss = VREF/R/40 into C_ss ──> VSS (tracks FB until ss_rel, runs once the pass conducts)
  VREFH, VSS ──> nv_ea (lower reference wins)    FB ──> nv_ea
          nv_ea     two-stage Miller amplifier ── GATE ──> nv_pass ── VOUT ──> C_out, ESR, load
-         nv_div    VOUT ─ R_A ─ PGTAP ─ R_B ─ FB ─ R_C ─ GND   (147 equal units)
+         nv_div    VOUT ─ R_A ─ PGTAP ─ R_B ─ FB ─ R_C ─ GND   (147 equal units, 2.3 pF at FB)
          nv_gmz    C1 from VOUT into a boosted virtual ground, K·C1·dVOUT/dt into FB
 ```
 
 ## 2. Results
 
 The table below gives the figures of the specification's rows from `signoff run
-signoff/navela.toml` at tt (3.0 V, 27 C), ss_cold (2.4 V, -20 C) and ff_hot (3.6 V, 85 C). The
-error amplifier and the Gm(s) cell are simulated from their extracted layouts (Magic, C only) in
-every bench that holds them, and the other cells from their schematics with junction areas and
-estimated wire loads. The View column says which. The worst value over the corners is shown,
-with the corner where it falls. The output error is untrimmed.
+signoff/navela.toml` at tt (3.0 V, 27 C), ss_cold (2.4 V, -20 C) and ff_hot (3.6 V, 85 C), in the
+clean-clone CI run of these sources. The error amplifier and the Gm(s) cell are simulated from
+their extracted layouts (Magic, C only) in every bench that holds them, and the other cells from
+their schematics with junction areas and estimated wire loads. The View column says which. No
+bench yet simulates a fully extracted regulator, since seven analog cells are not drawn. The
+worst value over the corners is shown, with the corner where it falls. The output error is
+untrimmed.
 
 | Row                        | Limit       | Worst      | Where              | Bench      | View               |
 |----------------------------|-------------|------------|--------------------|------------|--------------------|
-| phase margin               | >= 45 deg   | 61.3 deg   | ss_cold            | stb        | extracted core     |
+| phase margin               | >= 45 deg   | 58.4 deg   | ss_cold            | stb        | extracted core     |
 | ground current             | <= 80 uA    | 55.8 uA    | tt                 | iq         | extracted core     |
-| dropout at 10 mA           | <= 250 mV   | 110 mV     | ss_cold            | dropout    | extracted core     |
-| undershoot, 50 uA to 10 mA | <= 60 mV    | 13.5 mV    | ff_hot             | loadstep   | extracted core     |
-| accuracy, 10 samples       | <= 3 %      | 1.79 %     | ss_cold, sample 1  | accuracy   | extracted core     |
-| wake-up time               | <= 1000 us  | 753 us     | ss_cold            | wake       | extracted core     |
-| wake-up error              | <= 2 %      | 0.70 %     | ss_cold            | wake       | extracted core     |
-| PSRR at 1 kHz, 2.4 V       | >= 45 dB    | 50.0 dB    | ff_hot             | psrr       | extracted core     |
+| dropout at 10 mA           | <= 250 mV   | 83.7 mV    | ss_cold            | dropout    | extracted core     |
+| undershoot, 50 uA to 10 mA | <= 60 mV    | 11.8 mV    | ff_hot             | loadstep   | extracted core     |
+| accuracy, 10 samples       | <= 3 %      | 1.48 %     | ff_hot, sample 8   | accuracy   | extracted core     |
+| wake-up time               | <= 1000 us  | 733 us     | ss_cold            | wake       | extracted core     |
+| wake-up error              | <= 2 %      | 0.65 %     | ff_hot             | wake       | extracted core     |
+| PSRR at 1 kHz, 2.4 V       | >= 45 dB    | 51.7 dB    | ff_hot             | psrr       | extracted core     |
 | power-down current         | <= 1 uA     | 0.133 uA   | ff_hot             | pd         | extracted core     |
-| PSRR at 100 kHz, 2.4 V     | >= 30 dB    | 32.7 dB    | ss_cold            | psrr       | extracted core     |
-| whole cycle error          | <= 3 %      | 0.42 %     | tt                 | cycle      | extracted core     |
-| error after wake           | <= 3 %      | 0.78 %     | ss_cold            | wake       | extracted core     |
-| Gm(s) boost loop margin    | >= 45 deg   | 50.0 deg   | tt                 | aux        | extracted nv_gmz   |
+| PSRR at 100 kHz, 2.4 V     | >= 30 dB    | 34.0 dB    | ss_cold            | psrr       | extracted core     |
+| whole cycle error          | <= 3 %      | 0.18 %     | tt                 | cycle      | extracted core     |
+| error after wake           | <= 3 %      | 0.65 %     | ff_hot             | wake       | extracted core     |
+| Gm(s) boost loop margin    | >= 45 deg   | 50.9 deg   | tt                 | aux        | extracted nv_gmz   |
 | bias start-up time         | <= 40 us    | 2.83 us    | ss_cold            | bias       | schematic          |
 | bias start-up current      | >= 0.25 uA  | 1.49 uA    | ss_cold            | bias       | schematic          |
 
-PSRR at 100 kHz, a stretch row, is met at every corner since the Miller capacitor went from 16 to
-12 um square (design notes, section 1.30). The project's own rows print beside these in the same
-run. Among them, the wake's peak input current is at most 17.0 mA (row wake_inrush, 25 mA), and
-the sequencer counts ten clock cycles from pg_cmp to PG at every corner and at 2.4 V, a 1.62 V
-logic rail and -20 C.
+The project's own rows print beside these in the same run, and the main ones are listed below.
+The phase margin holds at high line too, where the pass device once lifted the loop gain above the
+ESR zero to a plateau near 0 dB. A 2.3 pF capacitor at FB now ends that plateau near 2 MHz
+(design notes, section 1.31). The power-good margin is the settled output at 1 mA less the
+output level at which pg_cmp rises in the same mismatch sample.
+
+| Row                             | Limit        | Worst        | Where                    | Bench      | View           |
+|---------------------------------|--------------|--------------|--------------------------|------------|----------------|
+| phase margin at 3.6 V, -20 C    | >= 45 deg    | 56.5 deg     | ff                       | stb        | extracted core |
+| power-good margin, mean - 3 sigma | >= 0.3 %   | 0.90 %       | ss_cold, 30 samples      | pg_margin  | extracted core |
+| output noise, 10 Hz to 100 kHz  | <= 100 uVrms | 95.8 uVrms   | ff_hot                   | noise      | extracted core |
+| output noise at 2.4 V, 85 C     | <= 100 uVrms | 104.5 uVrms  | ss, missed               | noise      | extracted core |
+| wake peak input current         | <= 25 mA     | 19.3 mA      | ff_hot                   | wake       | extracted core |
+| Gm(s) lag at 7 MHz, 2.4 V, 85 C | <= 35 deg    | 41.3 deg     | ss, missed               | gmz        | extracted nv_gmz |
+
+The two missed rows stand in signoff/pending with their reasons. The sequencer counts ten clock
+cycles from pg_cmp to PG at every corner and at 2.4 V, a 1.62 V logic rail and -20 C.
 
 The rows of the model, the logic and the flow come from the same run. They are listed below.
 
 | Row                        | Limit       | Worst      | Where              | Bench      | View               |
 |----------------------------|-------------|------------|--------------------|------------|--------------------|
-| model against transistors  | <= 25 %     | 13.8 %     | ff_hot             | model      | model, extracted core |
+| model against transistors, 1 uF and 1 ohm | <= 25 % | 6.67 % | ss_cold     | model      | model, extracted core |
+| model against transistors, 4.7 uF, no ESR | <= 25 % | 2.36 % | ff_hot      | model      | model, extracted core |
 | logic bench failures       | 0           | 0          | RTL                | logic      | model and RTL      |
 | unknown outputs after reset| 0           | 0          | RTL and netlist    | logic      | RTL, gate netlist  |
 | routing violations         | 0           | 0          | slow and fast      | flow       | routed layout      |
@@ -87,9 +102,9 @@ crossings`). Their table is in doc/design_notes.rst.
 
 The plot shows the loop gain at 10 mA into 1 uF with no ESR from `signoff sim
 signoff/navela.toml loopgain --corner tt` with the extracted amplifier and Gm(s) cell. With the
-Gm(s) cell the loop crosses 0 dB at 248 kHz with 65.3 degrees of phase margin. The same loop
-without the cell, its divider alone between VOUT and FB, crosses at 192 kHz with 18.9 degrees.
-The cell's zero near 200 kHz lifts the phase by about 46 degrees at crossover, as in the
+Gm(s) cell the loop crosses 0 dB at 275 kHz with 59.7 degrees of phase margin. The same loop
+without the cell, its divider alone between VOUT and FB, crosses at 206 kHz with 12.5 degrees.
+The cell's zero near 200 kHz lifts the phase by about 47 degrees at crossover, as in the
 reference paper's section 4.2, where the margin rose from -6.6 to 52 degrees.
 
 ![Loop gain at 10 mA](doc/loop_gain.png)
@@ -120,19 +135,23 @@ table gives their size from those runs.
 ![nv_gmz layout](doc/nv_gmz_layout.png)
 
 The rest of the macro (pass device, divider, bias, soft-start, power-good, shifters and the
-sequencer) is not drawn yet. Section 9 of the datasheet estimates the macro at 0.09 mm2 from the
+sequencer) is not drawn yet. Section 9 of the datasheet estimates the macro at 0.13 mm2 from the
 device areas of those cells.
 
 ## 5. Model, Logic and Flow
 
 model/navela_model.sv models the regulator in real variables, advanced by backward Euler at a
-fixed step: the amplifier's two stages with their gm, output resistance and Miller capacitor, the
-pass device as a current table, the GATE and FB capacitances, the divider, the Gm(s) cell as
-K C1 s/(1 + s tau), the output capacitor with its ESR, and enough of the bias, soft-start and
-power-good comparator for the sequencer to wake it. The model bench, tools/model_bench.py, runs
-the block decks of model/decks and benches/loadstep.sp on the extracted core at each corner,
-turns the block runs into parameters with tools/model_params.py, runs the model's load step in
-Icarus and prints both undershoots. It writes no cache. The model's loop zero,
+fixed step: the amplifier's two stages with their gm, output resistance, Miller capacitor and
+direct out1 to GATE capacitance, a second stage whose current grows exponentially with its gate
+as in weak inversion, the pass device as a current table, the GATE and FB capacitances, the
+divider, the Gm(s) cell as K C1 s/(1 + s tau), the output capacitor with its ESR, and enough of
+the bias, soft-start and power-good comparator for the sequencer to wake it. The model bench,
+tools/model_bench.py, runs the block decks of model/decks and the load steps on the extracted
+core at each corner. It reads the amplifier's currents from sense sources that it adds to a copy
+of nv_ea, and its gm, output resistances and node capacitances from the admittances of two AC
+injections, so no parameter is fitted (tools/model_params.py). It then runs the model's load
+steps in Icarus and prints the undershoots into 1 uF with 1 ohm (row model_undershoot) and into
+4.7 uF without ESR (row model_loop_undershoot). It writes no cache. The model's loop zero,
 1/(2 pi R_top K C1), is held by its own row, model_zero.
 
 tb/nv_seq_tb.sv is a self-checking bench around the model and rtl/nv_seq.sv. It wakes the
