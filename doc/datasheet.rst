@@ -104,11 +104,13 @@ areas and estimated wire loads. The output error is untrimmed.
 
 .. include:: electrical.rst
 
-Two of the design's own rows are missed and stay open in signoff/pending. Row gmz_phase_hot,
+Three of the design's own rows are missed and stay open in signoff/pending. Row gmz_phase_hot,
 the Gm(s) cell's lag at 7 MHz at 2.4 V and 85 C, is missed at ss and tt after four recorded
 changes (design notes, section 1.26), while the loop keeps its phase margin at the hot crossings
 (design notes, section 3). Row output_noise_hot, the output noise at 2.4 V and 85 C, reads 104.5
-uVrms at ss and 100.6 uVrms at tt against 100 uVrms (design notes, section 1.33).
+uVrms at ss and 100.6 uVrms at tt against 100 uVrms (design notes, section 1.33). Row
+gmz_zero_hot, the loop zero at 2.4 V and 85 C, reads 147.8 kHz at ss against its 150 to 260 kHz
+window (design notes, section 3).
 
 6. Typical Curves
 =================

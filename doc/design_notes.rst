@@ -614,10 +614,10 @@ steps finely through every clock edge whatever the cap, so the cap was left as i
 3. Range Crossings
 ==================
 
-Each block's shortest bench and the wake were run once at five crossings that the three locked
-corners leave out, with `make crossings` (crossings/navela_crossings.toml, no mismatch samples),
-on the extracted amplifier with its 0.30 pF Miller capacitor (note 1.30) and the extracted Gm(s)
-cell. The crossings are listed below.
+Each block's shortest bench, the noise bench and the wake were run once at five crossings that
+the three locked corners leave out, with `make crossings` (crossings/navela_crossings.toml, no
+mismatch samples), on the extracted amplifier of notes 1.32 and 1.36, the extracted Gm(s) cell
+and the FB and VREFH filters of notes 1.31 and 1.33. The crossings are listed below.
 
 =================  =========  ======  ======  =======  ==========
 Crossing           Process    VIN     Temp    R and C  VLOGIC
@@ -630,29 +630,50 @@ ff_passive_high    ff         3.6 V   85 C    high     1.98 V
 =================  =========  ======  ======  =======  ==========
 
 The table gives the main figures at each crossing. Every row of the specification holds there,
-the stretch row PSRR at 100 kHz too.
+the stretch row PSRR at 100 kHz too. The phase margin at 3.6 V and -20 C is that of the row
+phase_margin_high_line, run with each crossing's process and passives.
 
 =========================  ========  ==========  ===========  ==============  ===============
 Figure                     ss_hot    ff_low_hot  ff_low_cold  ss_passive_low  ff_passive_high
 =========================  ========  ==========  ===========  ==============  ===============
-phase margin (deg)         69.4      66.0        59.8         60.0            70.0
-dropout (mV)               95.8      82.3        72.8         139.5           79.8
-undershoot (mV)            13.4      13.9        10.2         10.1            13.3
-wake-up time (us)          813       583         543          533             833
-wake-up error (%)          0.38      0.36        0.47         0.63            0.41
-wake inrush (mA)           9.7       16.4        19.1         19.6            9.8
-PSRR at 1 kHz (dB)         50.3      50.0        52.2         51.3            50.8
-PSRR at 100 kHz (dB)       33.1      34.9        36.5         34.3            34.2
-ground current (uA)        51.0      64.1        62.6         68.5            46.8
-boost loop margin (deg)    58.6      58.9        45.9         48.8            62.0
+phase margin (deg)         62.9      61.9        55.9         56.2            62.2
+same, 3.6 V, -20 C (deg)   58.6      56.5        56.5         56.9            58.1
+dropout (mV)               91.7      77.7        64.4         101.3           77.0
+undershoot (mV)            11.9      12.1        10.5         10.4            12.0
+wake-up time (us)          793       563         523          523             813
+wake-up error (%)          0.34      0.56        0.09         0.41            0.51
+wake inrush (mA)           9.8       18.2        19.3         19.8            12.4
+PSRR at 1 kHz (dB)         51.6      51.7        53.9         52.8            52.2
+PSRR at 100 kHz (dB)       34.4      36.3        38.4         35.7            35.6
+ground current (uA)        51.0      64.1        62.7         68.6            46.8
+boost loop margin (deg)    59.6      59.8        46.8         49.8            63.0
 Gm(s) lag at 7 MHz (deg)   41.3      35.4        20.4         22.6            40.2
+loop zero (kHz)            147.8     243.9       254.6        258.5           145.6
 Gm(s) start-up (us)        10.8      13.5        9.4          10.5            9.3
+output noise (uVrms)       104.5     95.7        82.1         81.8            105.0
 pg_cmp to PG (cycles)      10        10          10           10              10
 =========================  ========  ==========  ===========  ==============  ===============
 
-Two own rows miss or come close. The Gm(s) cell's lag at 7 MHz exceeds its 35 degree budget at
-the hot crossings (41.3 degrees at ss_hot), because its half-power frequency falls to 15.9 MHz at
-85 C and 2.4 V. The loop's phase margin there stays at 66.0 degrees or more, so the budget of one
-10 MHz pole is broken without the loop losing its margin. The case is kept as row gmz_phase_hot
-(2.4 V and 85 C at every corner) and stays in signoff/pending after the four changes of note
-1.26. The boost loop keeps only 45.9 degrees at ff_low_cold against its 45 degree row.
+Four own rows miss or come close at the crossings. The Gm(s) cell's lag at 7 MHz exceeds its 35
+degree budget at the hot crossings (41.3 degrees at ss_hot), because its half-power frequency
+falls to 15.9 MHz at 85 C and 2.4 V. The loop's phase margin there stays at 61.9 degrees or
+more, so the budget of one 10 MHz pole is broken without the loop losing its margin. The case is
+kept as row gmz_phase_hot and stays in signoff/pending after the four changes of note 1.26.
+
+The loop zero, now taken with the R_top measured at each corner (note 1.34), falls to 147.8 kHz
+at ss_hot and 145.6 kHz at ff_passive_high, under the 150 kHz of row gmz_zero, and rises to
+258.5 kHz at ss_passive_low, close to its 260 kHz. R_top and K C1 both follow the passives, and
+at 85 C the high resistors rise further, so the zero spreads over nearly the whole window. The
+loop keeps its margin at all five crossings. The case is kept as row gmz_zero_hot (2.4 V and
+85 C at every corner), which stays in signoff/pending.
+
+The output noise exceeds 100 uVrms at the two hot crossings with high resistors (104.5 and 105.0
+uVrms), as in row output_noise_hot of note 1.33. The boost loop keeps only 46.8 degrees at
+ff_low_cold against its 45 degree row, as before.
+
+The stretch row PSRR at 100 kHz was also run at fs, 2.4 V and -20 C, a crossing the table does
+not hold, where it read 26.0 dB before notes 1.31 to 1.33. It now reads 27.9 dB with nominal
+passives on the extracted core (`signoff sim` of psrr with an fs corner added to a copy of the
+configuration), against 30 dB. Its loop gain at 100 kHz is set by the amplifier's gain-bandwidth,
+which row ea_gain_bandwidth holds at 8 MHz or less, so the case is recorded and not mended. The
+phase margin at that crossing is 57.0 degrees, and 58.6 degrees at 3.6 V and -20 C.

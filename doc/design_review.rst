@@ -236,7 +236,7 @@ their failing case only.
      - PSRR at 100 kHz read 26.0 dB at fs, 2.4 V and -20 C, against the stretch row's 30 dB.
      - stretch row missed inside the ranges
      - Not mended. After the changes of findings 19 and 20 PSRR at 100 kHz reads 34.0 dB or
-       more at the three corners and 27.9 dB at fs, 2.4 V, -20 C with low passives on the
+       more at the three corners and 27.9 dB at fs, 2.4 V, -20 C with nominal passives on the
        extracted core. More loop gain at 100 kHz would break row ea_gain_bandwidth (design
        notes, section 3).
      - psrr at the three corners and at fs, 2.4 V, -20 C

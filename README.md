@@ -76,8 +76,9 @@ output level at which pg_cmp rises in the same mismatch sample.
 | output noise at 2.4 V, 85 C     | <= 100 uVrms | 104.5 uVrms  | ss, missed               | noise      | extracted core |
 | wake peak input current         | <= 25 mA     | 19.3 mA      | ff_hot                   | wake       | extracted core |
 | Gm(s) lag at 7 MHz, 2.4 V, 85 C | <= 35 deg    | 41.3 deg     | ss, missed               | gmz        | extracted nv_gmz |
+| loop zero at 2.4 V, 85 C        | 150 to 260 kHz | 147.8 kHz  | ss, missed               | gmz        | extracted nv_gmz |
 
-The two missed rows stand in signoff/pending with their reasons. The sequencer counts ten clock
+The three missed rows stand in signoff/pending with their reasons. The sequencer counts ten clock
 cycles from pg_cmp to PG at every corner and at 2.4 V, a 1.62 V logic rail and -20 C.
 
 The rows of the model, the logic and the flow come from the same run. They are listed below.
