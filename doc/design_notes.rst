@@ -583,28 +583,29 @@ run would take on one core.
 ==================  ======  =========================================
 Bench               Runs    Summed time
 ==================  ======  =========================================
-wake                3       37.2 min
-seq                 6       24.9 min
-supplies            3       20.0 min
-cycle               1       17.0 min
+wake                3       37.0 min
+seq                 6       22.0 min
+supplies            3       19.0 min
+cycle               1       16.7 min
 stb                 6       10.5 min
-gmz                 16      8.5 min
-accuracy            30      7.3 min
-pg_margin           90      5.9 min
+gmz                 16      7.9 min
+accuracy            30      7.5 min
+pg_margin           90      6.0 min
 planted faults      10      4.5 min
-model               3       2.9 min
-flow                1       1.5 min
+model               3       2.8 min
+flow                1       1.2 min
 other benches       52      4.7 min
-whole run           221     144.8 min
+whole run           221     139.9 min
 ==================  ======  =========================================
 
 The sum was 124 minutes before the high-line stb runs (5.3 minutes), the 90 power-good margin
-runs (5.9 minutes), the noise runs and the model's second step were added, and it stays within the
-160 minutes that keep CI inside its 120 minutes on a machine with two cores. The power-good margin bench
-ramps the forced output instead of sweeping it, which took its 90 runs from an estimated 69 to
-6 minutes (note 1.34), and the model bench's shorter slew sweep saved about 1 minute a corner
-(note 1.35). The whole of .ci/run on the clean clone, with the three configurations side by side,
-took 21.0 minutes of wall time.
+runs (6.0 minutes), the noise runs and the model's second step were added. It stays within the
+160 minutes that keep CI inside its 120 minutes on a machine with two cores. The power-good
+margin bench ramps the forced output instead of sweeping it, which took its 90 runs from an
+estimated 69 to 6 minutes (note 1.34), and the model bench's shorter slew sweep saved about 1
+minute a corner (note 1.35). The whole of .ci/run on the clean clone, with the three configurations side by side,
+took 20.9 minutes of wall time. An earlier clean-clone run of the same design, with the plot runs
+of `make plots` beside it, summed to 144.8 minutes.
 
 With the first drawn nv_gmz of 523 extracted MOS a wake run took 20 minutes and the cycle 29.
 The wake and cycle runs take a 0.2 us maximum step. With gear integration the sequencer bench
