@@ -238,8 +238,10 @@ def main():
 
     try:
         parameters = model_params.extract(folder, vdd)
-        frequency, vectors = model_params.read_columns(folder / "loop_ac.dat", True)
-        gain_db, phase_deg = model_params.amplifier_mismatch(frequency, vectors[2] / vectors[0], parameters)
+        # Check the header here too, since GATE and FB are taken by position
+        frequency, vectors = model_params.read_columns(folder / "loop_ac.dat", True, model_params.LOOP_VECTORS)
+        fb, _, gate = vectors[:3]
+        gain_db, phase_deg = model_params.amplifier_mismatch(frequency, gate / fb, parameters)
     except model_params.ParameterError as error:
         raise BenchError(str(error)) from error
     parameters["step_ns"] = STEP_NS
