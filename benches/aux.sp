@@ -3,22 +3,35 @@
 * ======================================================================
 .include build/cells/nv_gmz.spice
 .include build/cells/nv_div.spice
+.include build/cells/nv_bias.spice
+.include build/cells/nv_ls.spice
 
 .param vout_dc = 1.8
 
 * ----------------------------------------------------------------------
-* Supplies, enables and bias
+* Supplies and enable
 * ----------------------------------------------------------------------
-VSUPPLY vdd 0 {vdd}
-VEN_SRC en_src 0 {vdd}
-VENB_SRC enb_src 0 0
-REN en_src en 1k
-RENB enb_src enb 1k
+VSUPPLY  vdd      0  {vdd}
+VLOGIC   vlogic   0  {vlogic}
+VENABLE  en_src   0  {vlogic}
+RENABLE  en_src   bias_en 1k
 
-* Bias cell output stand-in: NMOS mirror sinking 1 uA from IB_GMZ
-IREF vdd ref_n 1u
-XREF_DIODE ref_n ref_n 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=1.5 L=8 nf=1 mult=1 m=1
-XBIAS ib ref_n 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=1.5 L=8 nf=1 mult=1 m=1
+* ----------------------------------------------------------------------
+* Bias as navela_core wires it
+* ----------------------------------------------------------------------
+* The cell's bias current follows the beta multiplier's resistors and
+* process, so no ideal source may stand in for it here
+XLS_BIAS vdd 0 vlogic bias_en en enb nv_ls
+XBIAS    vdd 0 en enb ib_ea ib_bias ib_pg ib_ss nv_bias
+VBIAS_SENSE ib ib_bias 0
+
+* Other bias outputs into their consumers' diodes and mirror gates
+XEA_DIODE  ib_ea ib_ea vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=5 L=4 nf=1 mult=1 m=1
+XEA_TAIL   vdd   ib_ea vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=5 L=4 nf=1 mult=3 m=3
+XPG_DIODE  ib_pg ib_pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=5 L=2 nf=1 mult=2 m=2
+XPG_MIRROR vdd   ib_pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=5 L=2 nf=1 mult=1 m=1
+XSS_DIODE  ib_ss ib_ss vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=4 nf=1 mult=8 m=8
+XSS_MIRROR vdd   ib_ss vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=4 nf=1 mult=1 m=1
 
 * ----------------------------------------------------------------------
 * Cell on the divider and error amplifier gate
@@ -47,6 +60,8 @@ XCOPY copy_top 0 0 sky130_fd_pr__res_high_po_0p35 L=1 mult=1 m=1
 foreach level 0 0.9 1.8 1.9
   alter vout_src dc = $level
   op
+  let ib_gmz_ua = i(vbias_sense)*1e6
+  print ib_gmz_ua
   alter vprobe acmag=1
   alter vcopy acmag=1
   alter iprobe acmag=0

@@ -24,7 +24,7 @@ VIEWS = {
     "stb": EXTRACTED_CORE, "iq": EXTRACTED_CORE, "dropout": EXTRACTED_CORE, "loadstep": EXTRACTED_CORE,
     "accuracy": EXTRACTED_CORE, "wake": EXTRACTED_CORE, "psrr": EXTRACTED_CORE, "pd": EXTRACTED_CORE,
     "cycle": EXTRACTED_CORE, "supplies": EXTRACTED_CORE, "loopgain": EXTRACTED_CORE, "ea": "extracted nv_ea",
-    "aux": "extracted nv_gmz, schematic nv_div", "gmz": "extracted nv_gmz, schematic nv_div",
+    "aux": "extracted nv_gmz, schematic bias and divider", "gmz": "extracted nv_gmz, schematic nv_div",
     "bias": "schematic", "bias_line": "schematic", "ss": "schematic", "pg": "schematic", "ls": "schematic",
     "seq": "schematic and kit cells", "model": "model and extracted core", "logic": "RTL and gate netlist",
     "flow": "routed layout", "noise": EXTRACTED_CORE, "pg_margin": EXTRACTED_CORE,
