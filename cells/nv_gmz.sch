@@ -193,13 +193,13 @@ N -80 710 -80 900 {lab=GND}
 C {lab_pin.sym} -120 600 0 0 {name=l21 lab=nbias}
 C {lab_pin.sym} -120 680 0 0 {name=l22 lab=nbias}
 T {W 3.2 for 0.16 uA} 60 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 350 -840 0 0 {name=LOAD_DIODE W=0.42 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=VIN model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 350 -840 0 0 {name=LOAD_DIODE W=0.84 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=VIN model=pfet_g5v0d10v5 spiceprefix=X}
 N 370 -870 370 -900 {lab=VIN}
 N 330 -840 310 -840 {lab=load_bias}
 N 310 -840 310 -780 {lab=load_bias}
 N 310 -780 370 -780 {lab=load_bias}
-T {low VSG, leaves the
-load 0.33 V at ss_cold} 510 -860 0 0 0.2 0.2 {}
+T {W 0.84 for low VSG, leaves
+the load 0.34 V at ss_cold} 510 -860 0 0 0.2 0.2 {}
 N 370 -810 370 570 {lab=load_bias}
 C {lab_wire.sym} 370 -300 0 1 {name=l23 lab=load_bias}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 440 -560 2 0 {name=LOAD_FILTER W=44 L=11 MF=1 model=cap_mim_m3_1 spiceprefix=X}
@@ -252,12 +252,13 @@ C {lab_wire.sym} 1290 -40 0 1 {name=l33 lab=gain}
 N 1290 280 1290 900 {lab=GND}
 T {two fingers halve the
 drain on the gain node} 1430 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 1270 -250 0 0 {name=LOAD W=3.6 L=3 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=VIN model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 1270 -250 0 0 {name=LOAD W=7.2 L=1.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 body=VIN model=pfet_g5v0d10v5 spiceprefix=X}
 N 1290 -280 1290 -900 {lab=VIN}
 C {lab_pin.sym} 1250 -250 0 0 {name=l34 lab=load_bias}
-T {2.3 uA, W 3.6 for the boost
-loop's margin with its wiring,
-L for line rejection} 1430 -290 0 0 0.2 0.2 {}
+T {4.1 uA for the boost loop's
+margin at high line; W 7.2 at half
+the diode's density leaves 0.34 V
+across it at ss_cold} 1430 -290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1420 -100 1 0 {name=PROBE L=1 mult=1 model=res_high_po_0p35 spiceprefix=X}
 N 1290 -100 1390 -100 {lab=gain}
 C {lab_pin.sym} 1420 -120 0 0 {name=l35 lab=GND}

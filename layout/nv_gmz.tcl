@@ -310,7 +310,7 @@ proc small_p {name w l nf x {align top}} {
 # Boost amplifier, common gate device and their switches. The offsets put
 # the source cascode's middle strip over the common gate drain, clear of
 # the load, and each switch's drain under the net it parks.
-set x_input   [expr {$left_edge + [mos_width p 3 2] / 2.0}]
+set x_input   [expr {$left_edge + 4.435}]
 set x_cascode [expr {$x_input + 6.475}]
 set x_fold    [expr {$x_cascode + 0.395}]
 
@@ -327,7 +327,7 @@ set off_fold [small_n XOFF_FOLD 0.42 0.5 1 [expr {$x_cascode + 3.58}] down raise
 gate_stub $off_fold CN3 ENB_H
 tie_ring_li $off_fold 0
 
-set load [small_p XLOAD 1.8 3 2 $x_input bottom]
+set load [small_p XLOAD 3.6 1.5 2 $x_input bottom]
 set source_cascode [small_p XSOURCE_CASCODE 5 1 2 $x_fold bottom]
 set fold [small_p XFOLD 5 0.5 1 [expr {$x_fold + 3.975}] bottom]
 set x_fold_strip [lindex [dict get $fold strips] 0]
@@ -381,7 +381,7 @@ foreach index {0 2} {
 gate_stub $fold CP0 GND
 
 set x [expr {$x_fold + 3.975 + 1.54 + 1.0}]
-set load_diode [small_p XLOAD_DIODE 0.42 8 1 [expr {$x + [mos_width p 8 1] / 2.0}]]
+set load_diode [small_p XLOAD_DIODE 0.84 8 1 [expr {$x + [mos_width p 8 1] / 2.0}]]
 gate_bar $load_diode
 tie_gate $load_diode 0
 tie_ring_li $load_diode 1
