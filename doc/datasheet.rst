@@ -23,10 +23,10 @@ The main features are listed below. Their figures are the worst of the sign-off 
 section 5.
 
 - 10 mA load, 1.8 V output, 2.4 to 3.6 V input, -20 to 85 C
-- Stable with any ceramic capacitor of 1 to 4.7 uF and ESR of 0 to 1 ohm, 58.4 degrees or more
-- 55.8 uA ground current at no load, 0.13 uA in power-down at 85 C
-- Wake-up from EN to power-good in 733 us or less into 2.2 uF and 1 mA, 19.3 mA peak input
-- PSRR of 51.7 dB at 1 kHz and 34.0 dB at 100 kHz at 2.4 V and 10 mA
+- Stable with any ceramic capacitor of 1 to 4.7 uF and ESR of 0 to 1 ohm, 58.3 degrees or more
+- 58.1 uA ground current at no load, 0.13 uA in power-down at 85 C
+- Wake-up from EN to power-good in 733 us or less into 2.2 uF and 1 mA, 19.4 mA peak input
+- PSRR of 51.6 dB at 1 kHz and 32.8 dB at 100 kHz at 2.4 V and 10 mA
 - Output noise of 95.8 uVrms or less from 10 Hz to 100 kHz at 10 mA
 - Power-good after eight consecutive high samples of a 98% comparator
 - Output error untrimmed, 1.5% or less over line, load, corners and mismatch
@@ -96,7 +96,7 @@ low resistors and capacitors, VLOGIC 1.98 V).
 =============================
 
 The tables are written by tools/datasheet_table.py from `signoff run signoff/navela.toml` of the
-sources that carry this datasheet, run on 2026-12-25. Each row gives its limit, the worst figure
+sources that carry this datasheet, run on 2026-12-26. Each row gives its limit, the worst figure
 over the three corners and any mismatch samples or extra conditions of the row, where that
 figure falls, and the netlist it comes from. "Extracted core" means the drawn nv_ea and nv_gmz
 from their Magic extraction (capacitance only) with the other cells as schematics with junction
@@ -107,7 +107,7 @@ areas and estimated wire loads. The output error is untrimmed.
 Three of the design's own rows are missed and stay open in signoff/pending. Row gmz_phase_hot,
 the Gm(s) cell's lag at 7 MHz at 2.4 V and 85 C, is missed at ss and tt after four recorded
 changes (design notes, section 1.26), while the loop keeps its phase margin at the hot crossings
-(design notes, section 3). Row output_noise_hot, the output noise at 2.4 V and 85 C, reads 104.5
+(design notes, section 3). Row output_noise_hot, the output noise at 2.4 V and 85 C, reads 104.6
 uVrms at ss and 100.6 uVrms at tt against 100 uVrms (design notes, section 1.33). Row
 gmz_zero_hot, the loop zero at 2.4 V and 85 C, reads 147.8 kHz at ss against its 150 to 260 kHz
 window (design notes, section 3).
@@ -115,11 +115,11 @@ window (design notes, section 3).
 6. Typical Curves
 =================
 
-The curves come from single runs at tt with the extracted core, made by `make plots` through
-`signoff sim signoff/navela.toml BENCH --corner tt` and drawn by tools/plots.py. Each plot names
-its bench.
+The curves come from the tt runs of the sign-off run of section 5 with the extracted core, and
+are drawn by tools/plots.py. `make plots` draws them anew from single runs of the same benches at
+tt. Each plot names its bench.
 
-The loop gain at 10 mA into 1 uF with no ESR crosses 0 dB at 275 kHz with 59.7 degrees of phase
+The loop gain at 10 mA into 1 uF with no ESR crosses 0 dB at 275 kHz with 59.6 degrees of phase
 margin (loopgain bench). Without the Gm(s) cell, with its divider alone between VOUT and FB, the
 same loop crosses at 206 kHz with 12.5 degrees.
 
@@ -158,10 +158,10 @@ small-signal noise of the operating point. The table gives the noise integrated 
 =====================  =============  =======  =======  =======
 Condition              Total (uVrms)  10 Hz    1 kHz    100 kHz
 =====================  =============  =======  =======  =======
-tt, 3.0 V, 27 C        92.8           2573     502      245
-ss_cold, 2.4 V, -20 C  89.6           2558     492      233
+tt, 3.0 V, 27 C        92.8           2573     502      246
+ss_cold, 2.4 V, -20 C  89.6           2558     492      235
 ff_hot, 3.6 V, 85 C    95.8           2614     511      253
-ss, 2.4 V, 85 C        104.5          2707     563      266
+ss, 2.4 V, 85 C        104.6          2707     563      269
 =====================  =============  =======  =======  =======
 
 Flicker noise sets the density below about 3 kHz, and thermal noise above. A 39 pF filter at
@@ -213,10 +213,10 @@ of section 5.
 Fit a ceramic capacitor of 1 to 4.7 uF with an ESR of 0 to 1 ohm from VOUT to GND. The internal
 zero keeps the phase margin at 45 degrees or more over that whole range and any load from 50 uA
 to 10 mA, so no series resistor is needed. In the sign-off run of section 5 the worst case is 1 uF
-with no ESR at 10 mA, 58.4 degrees at ss_cold, and 56.5 degrees at 3.6 V and -20 C. With 1 ohm of
+with no ESR at 10 mA, 58.3 degrees at ss_cold, and 56.5 degrees at 3.6 V and -20 C. With 1 ohm of
 ESR the loop gain above the ESR zero would lie near 0 dB up to 10 MHz, where the Gm(s) cell's
 boost loop takes the phase. A 2.3 pF capacitor from FB to GND ends that plateau near 2 MHz, so
-with 0.3 or 1 ohm of ESR the loop keeps 71 degrees or more, and the loop gain stays 7.8 dB or
+with 0.3 or 1 ohm of ESR the loop keeps 71 degrees or more, and the loop gain stays 8.4 dB or
 more below 0 dB wherever the margin would be under 45 degrees.
 
 8.2 Supply Order and Enable
@@ -238,7 +238,7 @@ adds to these figures.
 
 The settled output must also lie above the power-good comparator's rising trip, 98% of 1.8 V, on
 every die, or PG never asserts. Over 30 mismatch samples at each corner the settled output at 1 mA
-stays above the trip of the same sample by 0.90% or more of 1.8 V at mean - 3 sigma, at ss_cold
+stays above the trip of the same sample by 0.92% or more of 1.8 V at mean - 3 sigma, at ss_cold
 (row pg_margin). The amplifier's offset makes most of that spread (design notes, section 1.32).
 
 9. Layout

@@ -571,6 +571,59 @@ to the diode level, which stands above the second stage's gate level at ff_hot b
 offset of note 1.32. The same runs gave 23.1, 19.2, 18.1, 17.7 and 17.6 mA for W 7, 8, 8.5, 9
 and 10, so W 8 was taken.
 
+1.37 Gm(s) boost loop on the regulator's own bias
+-------------------------------------------------
+
+The aux bench fed the Gm(s) cell from an ideal 1 uA mirror. In the regulator IB_GMZ comes from
+the beta multiplier of nv_bias, which gives 0.75 uA at ss with high resistors, 0.99 uA at tt and
+1.35 uA at ff_hot. The bench now holds nv_bias behind its level shifter, enabled and at the
+corner's supply as navela_core wires it, and row gm_aux_stability_high_line runs it at 3.6 V and
+-20 C. On that bias the extracted cell's boost loop read 46.4 degrees at ss_cold, and at 3.6 V
+and -20 C 42.5 degrees at ss and 44.0 degrees at tt (`signoff sim signoff/navela.toml aux`).
+
+The boost loop's first pole is the virtual ground, where the common gate device's gm faces C1.
+Its second pole is the gain node, where the boost amplifier's output resistance of about
+1.6 Mohm at ss, 3.6 V and -20 C faces a few femtofarads. At 2.4 V the amplifier's load stands
+near triode, which holds its gain down. At 3.6 V the load is a good current source, the gain
+rises from 29.8 to 31.1 dB at ss and the crossover moves up against the second pole, which
+stays where it was. The wiring of the gain and cascode gate nets, about 3.5 fF, costs 8.5 degrees
+there, since the same extracted cell without its wiring capacitance reads 51.1 degrees.
+
+The second pole lies at the input device's gm over the gain node's capacitance, and that gm
+follows the amplifier's current, so the fix raises the current. The table lists the sizes run.
+Rows marked copy are the extracted cell with the load's and diode's sizes changed in its
+netlist, and rows marked drawn are redrawn and extracted cells run through `signoff sim`. The
+margin is taken at ss, 3.6 V and -20 C, the Gm(s) lag at 7 MHz at ss_cold on the gmz bench, and
+PSRR at 100 kHz at ss_cold and 2.4 V on the extracted core.
+
+================================================  =============  ==========  ==============
+Load device and its bias diode                    Margin (deg)   Lag (deg)   PSRR (dB)
+================================================  =============  ==========  ==============
+W 3.6 L 3 on W 0.42, as before (drawn)            42.5           28.1        34.0
+W 10 L 3 on W 0.42 (drawn)                        51.2           31.9        33.1
+W 10 L 3 on W 0.84 (copy)                         41.4           26.2        33.6
+W 3.6 L 1.5 on W 0.42 (copy)                      58.4           37.7        not run
+W 7.2 L 1.5 on W 0.84 (drawn, taken)              53.4           28.1        32.8
+================================================  =============  ==========  ==============
+
+A denser load leaves less headroom at ss_cold and 2.4 V, where it already had only 0.37 V across it,
+so the lag and the supply rejection suffer there. A wider load at the same density adds more drain
+and overlap capacitance to the gain node than its current gives back. The load is now W 7.2 L 1.5 on
+a W 0.84 diode. It carries 4.1 uA at tt instead of 2.3 uA at half the former density, and keeps
+0.34 V across it at ss_cold on the regulator's bias. The drawn cell keeps its outline and its 93
+extracted MOS. The boost loop now keeps 53.4 degrees at ss, 3.6 V and -20 C, 55.7 at tt and 58.0 at
+ff there, and 58.7 degrees or more at the three corners. At the range crossings of section 3 it
+keeps 50.7 degrees or more. The Gm(s) lag at 7 MHz reads 31.2 degrees at ff_hot and 41.1 at ss,
+2.4 V and 85 C (41.3 before), and the cell draws 8.7 uA at tt on the gmz bench instead of 6.3 uA,
+which takes the ground current from 55.8 to 58.1 uA. Its start-up takes 15.4 us at worst instead of
+12.5 us, against 40 us.
+
+PSRR at 100 kHz at ss_cold falls from 34.0 to 32.8 dB. The same psrr deck with the Gm(s) cell's
+VIN pin on a quiet copy of the supply reads 35.9 dB for both sizes, so the cell's VIN path costs
+1.9 dB before and 3.1 dB now. At ss_cold the load's output conductance carries the VIN ripple
+into the gain node, the boost loop turns it into a ripple on the virtual ground, and C1 passes
+that to FB.
+
 2. Run Times
 ============
 
@@ -607,6 +660,16 @@ minute a corner (note 1.35). The whole of .ci/run on the clean clone, with the t
 took 20.9 minutes of wall time. An earlier clean-clone run of the same design, with the plot runs
 of `make plots` beside it, summed to 144.8 minutes.
 
+The table is from the clean-clone run before note 1.37, whose design adds three aux runs of
+about 7 s each. The clean-clone run of that design ran beside the range crossings and the plot
+runs, up to 13 simulations on the eight cores, so its runs summed to 433 minutes and its .ci/run
+took 63.7 minutes of wall time. Those figures measure the load beside it, not the design. On the
+same machine two wake runs at tt at once took 750 s each, and eight at once took 1349 to 1416 s
+each. Two earlier clean-clone runs of the same sources, with nothing beside them, stopped the
+wake and cycle runs at their 30 minutes. signoff/navela.toml therefore sets patience = 2, which
+doubles every run's time-out. A machine with two cores runs two simulations at once, near their
+speed alone, so the summed time of the table still sets its CI time there.
+
 With the first drawn nv_gmz of 523 extracted MOS a wake run took 20 minutes and the cycle 29.
 The wake and cycle runs take a 0.2 us maximum step. With gear integration the sequencer bench
 gave the same sequence at 0.5, 1 and 2 us maximum steps in the same time, because the solver
@@ -618,7 +681,11 @@ steps finely through every clock edge whatever the cap, so the cap was left as i
 Each block's shortest bench, the noise bench and the wake were run once at five crossings that
 the three locked corners leave out, with `make crossings` (crossings/navela_crossings.toml, no
 mismatch samples), on the extracted amplifier of notes 1.32 and 1.36, the extracted Gm(s) cell
-and the FB and VREFH filters of notes 1.31 and 1.33. The crossings are listed below.
+and the FB and VREFH filters of notes 1.31 and 1.33. After the Gm(s) cell's change of note 1.37
+the benches that hold it (gmz, aux, dropout, iq, stb, loadstep, psrr, noise, pd and wake) were
+run again at the five crossings with `signoff sim crossings/navela_crossings.toml`. The bias,
+bias_line, ss, ea, pg, ls and seq benches hold no Gm(s) cell and keep the figures of the run
+before. The crossings are listed below.
 
 =================  =========  ======  ======  =======  ==========
 Crossing           Process    VIN     Temp    R and C  VLOGIC
@@ -632,33 +699,34 @@ ff_passive_high    ff         3.6 V   85 C    high     1.98 V
 
 The table gives the main figures at each crossing. Every row of the specification holds there,
 the stretch row PSRR at 100 kHz too. The phase margin at 3.6 V and -20 C is that of the row
-phase_margin_high_line, run with each crossing's process and passives.
+phase_margin_high_line, and the boost loop margin there that of row gm_aux_stability_high_line,
+each run with the crossing's process and passives.
 
 =========================  ========  ==========  ===========  ==============  ===============
 Figure                     ss_hot    ff_low_hot  ff_low_cold  ss_passive_low  ff_passive_high
 =========================  ========  ==========  ===========  ==============  ===============
-phase margin (deg)         62.9      61.9        55.9         56.2            62.2
-same, 3.6 V, -20 C (deg)   58.6      56.5        56.5         56.9            58.1
+phase margin (deg)         62.8      61.8        55.8         56.2            62.2
+same, 3.6 V, -20 C (deg)   58.5      56.5        56.5         56.9            58.1
 dropout (mV)               91.7      77.7        64.4         101.3           77.0
 undershoot (mV)            11.9      12.1        10.5         10.4            12.0
-wake-up time (us)          793       563         523          523             813
-wake-up error (%)          0.34      0.56        0.09         0.41            0.51
+wake-up time (us)          793       563         523          523             803
+wake-up error (%)          0.33      0.57        0.09         0.41            0.52
 wake inrush (mA)           9.8       18.2        19.3         19.8            12.4
-PSRR at 1 kHz (dB)         51.6      51.7        53.9         52.8            52.2
-PSRR at 100 kHz (dB)       34.4      36.3        38.4         35.7            35.6
-ground current (uA)        51.0      64.1        62.7         68.6            46.8
-boost loop margin (deg)    59.6      59.8        46.8         49.8            63.0
-Gm(s) lag at 7 MHz (deg)   41.3      35.4        20.4         22.6            40.2
+PSRR at 1 kHz (dB)         51.6      51.6        53.9         52.8            52.1
+PSRR at 100 kHz (dB)       32.9      35.7        37.5         35.3            34.2
+ground current (uA)        53.5      68.1        64.7         70.2            49.8
+boost loop margin (deg)    72.4      73.3        60.0         61.2            74.4
+same, 3.6 V, -20 C (deg)   53.4      58.0        58.0         50.7            61.4
+Gm(s) lag at 7 MHz (deg)   41.1      34.5        21.3         23.0            37.6
 loop zero (kHz)            147.8     243.9       254.6        258.5           145.6
-Gm(s) start-up (us)        10.8      13.5        9.4          10.5            9.3
-output noise (uVrms)       104.5     95.7        82.1         81.8            105.0
+Gm(s) start-up (us)        16.7      15.7        14.1         14.7            15.4
+output noise (uVrms)       104.6     95.7        82.0         81.7            105.1
 pg_cmp to PG (cycles)      10        10          10           10              10
 =========================  ========  ==========  ===========  ==============  ===============
 
-Four own rows miss or come close at the crossings. The Gm(s) cell's lag at 7 MHz exceeds its 35
-degree budget at the hot crossings (41.3 degrees at ss_hot), because its half-power frequency
-falls to 15.9 MHz at 85 C and 2.4 V. The loop's phase margin there stays at 61.9 degrees or
-more, so the budget of one 10 MHz pole is broken without the loop losing its margin. The case is
+Three own rows miss at the crossings. The Gm(s) cell's lag at 7 MHz exceeds its 35 degree
+budget at the hot crossings (41.1 degrees at ss_hot), because its half-power frequency falls to
+14.8 MHz at 85 C and 2.4 V. The loop's phase margin there stays at 61.8 degrees or more, so the budget of one 10 MHz pole is broken without the loop losing its margin. The case is
 kept as row gmz_phase_hot and stays in signoff/pending after the four changes of note 1.26.
 
 The loop zero, now taken with the R_top measured at each corner (note 1.34), falls to 147.8 kHz
@@ -668,13 +736,15 @@ at 85 C the high resistors rise further, so the zero spreads over nearly the who
 loop keeps its margin at all five crossings. The case is kept as row gmz_zero_hot (2.4 V and
 85 C at every corner), which stays in signoff/pending.
 
-The output noise exceeds 100 uVrms at the two hot crossings with high resistors (104.5 and 105.0
-uVrms), as in row output_noise_hot of note 1.33. The boost loop keeps only 46.8 degrees at
-ff_low_cold against its 45 degree row, as before.
+The output noise exceeds 100 uVrms at the two hot crossings with high resistors (104.6 and 105.1
+uVrms), as in row output_noise_hot of note 1.33. The Gm(s) cell's boost loop keeps 60.0 degrees
+or more at the crossings, and at 3.6 V and -20 C it keeps 50.7 degrees with the slow process
+and low passives, the lowest of row gm_aux_stability_high_line at any crossing.
 
-The stretch row PSRR at 100 kHz was also run at fs, 2.4 V and -20 C, a crossing the table does
-not hold, where it read 26.0 dB before notes 1.31 to 1.33. It now reads 27.9 dB with nominal
-passives on the extracted core (`signoff sim` of psrr with an fs corner added to a copy of the
-configuration), against 30 dB. Its loop gain at 100 kHz is set by the amplifier's gain-bandwidth,
-which row ea_gain_bandwidth holds at 8 MHz or less, so the case is recorded and not mended. The
-phase margin at that crossing is 57.0 degrees, and 58.6 degrees at 3.6 V and -20 C.
+The stretch row PSRR at 100 kHz was also run at fs, 2.4 V and -20 C, a crossing the table does not
+hold, where it read 26.0 dB before notes 1.31 to 1.33, and 27.9 dB after them. After note 1.37 it
+reads 27.6 dB with nominal passives on the extracted core (`signoff sim` of psrr with an fs corner
+added to a copy of the configuration), against 30 dB. Its loop gain at 100 kHz is set by the
+amplifier's gain-bandwidth, which row ea_gain_bandwidth holds at 8 MHz or less, so the case is
+recorded and not mended. The phase margin at that crossing is 56.8 degrees, and 58.4 degrees at
+3.6 V and -20 C.

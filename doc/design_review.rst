@@ -235,8 +235,8 @@ their failing case only.
    * - 25
      - PSRR at 100 kHz read 26.0 dB at fs, 2.4 V and -20 C, against the stretch row's 30 dB.
      - stretch row missed inside the ranges
-     - Not mended. After the changes of findings 19 and 20 PSRR at 100 kHz reads 34.0 dB or
-       more at the three corners and 27.9 dB at fs, 2.4 V, -20 C with nominal passives on the
+     - Not mended. After the changes of findings 19, 20 and 27 PSRR at 100 kHz reads 32.8 dB
+       or more at the three corners and 27.6 dB at fs, 2.4 V, -20 C with nominal passives on the
        extracted core. More loop gain at 100 kHz would break row ea_gain_bandwidth (design
        notes, section 3).
      - psrr at the three corners and at fs, 2.4 V, -20 C
@@ -247,3 +247,9 @@ their failing case only.
      - The summed run time is recorded at each change and held within 160 CPU-minutes
        (design notes, section 2).
      - design notes, run times
+   * - 27
+     - On nv_bias, not the aux bench's ideal 1 uA, the boost loop read 42.5 degrees at ss,
+       3.6 V, -20 C.
+     - row missed inside the ranges
+     - Boost amplifier load at 4.1 uA, half its density (design notes 1.37).
+     - aux (row gm_aux_stability_high_line)

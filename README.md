@@ -46,36 +46,38 @@ untrimmed.
 
 | Row                        | Limit       | Worst      | Where              | Bench      | View               |
 |----------------------------|-------------|------------|--------------------|------------|--------------------|
-| phase margin               | >= 45 deg   | 58.4 deg   | ss_cold            | stb        | extracted core     |
-| ground current             | <= 80 uA    | 55.8 uA    | tt                 | iq         | extracted core     |
-| dropout at 10 mA           | <= 250 mV   | 83.7 mV    | ss_cold            | dropout    | extracted core     |
+| phase margin               | >= 45 deg   | 58.3 deg   | ss_cold            | stb        | extracted core     |
+| ground current             | <= 80 uA    | 58.1 uA    | tt                 | iq         | extracted core     |
+| dropout at 10 mA           | <= 250 mV   | 83.8 mV    | ss_cold            | dropout    | extracted core     |
 | undershoot, 50 uA to 10 mA | <= 60 mV    | 11.8 mV    | ff_hot             | loadstep   | extracted core     |
-| accuracy, 10 samples       | <= 3 %      | 1.48 %     | ff_hot, sample 8   | accuracy   | extracted core     |
+| accuracy, 10 samples       | <= 3 %      | 1.47 %     | ff_hot, sample 8   | accuracy   | extracted core     |
 | wake-up time               | <= 1000 us  | 733 us     | ss_cold            | wake       | extracted core     |
 | wake-up error              | <= 2 %      | 0.65 %     | ff_hot             | wake       | extracted core     |
-| PSRR at 1 kHz, 2.4 V       | >= 45 dB    | 51.7 dB    | ff_hot             | psrr       | extracted core     |
-| power-down current         | <= 1 uA     | 0.133 uA   | ff_hot             | pd         | extracted core     |
-| PSRR at 100 kHz, 2.4 V     | >= 30 dB    | 34.0 dB    | ss_cold            | psrr       | extracted core     |
+| PSRR at 1 kHz, 2.4 V       | >= 45 dB    | 51.6 dB    | ff_hot             | psrr       | extracted core     |
+| power-down current         | <= 1 uA     | 0.134 uA   | ff_hot             | pd         | extracted core     |
+| PSRR at 100 kHz, 2.4 V     | >= 30 dB    | 32.8 dB    | ss_cold            | psrr       | extracted core     |
 | whole cycle error          | <= 3 %      | 0.18 %     | tt                 | cycle      | extracted core     |
 | error after wake           | <= 3 %      | 0.65 %     | ff_hot             | wake       | extracted core     |
-| Gm(s) boost loop margin    | >= 45 deg   | 50.9 deg   | tt                 | aux        | extracted nv_gmz   |
+| Gm(s) boost loop margin    | >= 45 deg   | 58.7 deg   | ss_cold            | aux        | extracted nv_gmz   |
 | bias start-up time         | <= 40 us    | 2.83 us    | ss_cold            | bias       | schematic          |
 | bias start-up current      | >= 0.25 uA  | 1.49 uA    | ss_cold            | bias       | schematic          |
 
 The project's own rows print beside these in the same run, and the main ones are listed below.
 The phase margin holds at high line too, where the pass device once lifted the loop gain above the
 ESR zero to a plateau near 0 dB. A 2.3 pF capacitor at FB now ends that plateau near 2 MHz
-(design notes, section 1.31). The power-good margin is the settled output at 1 mA less the
-output level at which pg_cmp rises in the same mismatch sample.
+(design notes, section 1.31). The Gm(s) cell's boost loop is run on the regulator's own bias
+cell, also at 3.6 V and -20 C (design notes, section 1.37). The power-good margin is the settled
+output at 1 mA less the output level at which pg_cmp rises in the same mismatch sample.
 
 | Row                             | Limit        | Worst        | Where                    | Bench      | View           |
 |---------------------------------|--------------|--------------|--------------------------|------------|----------------|
 | phase margin at 3.6 V, -20 C    | >= 45 deg    | 56.5 deg     | ff                       | stb        | extracted core |
-| power-good margin, mean - 3 sigma | >= 0.3 %   | 0.90 %       | ss_cold, 30 samples      | pg_margin  | extracted core |
+| Gm(s) boost loop at 3.6 V, -20 C | >= 45 deg  | 53.4 deg     | ss                       | aux        | extracted nv_gmz |
+| power-good margin, mean - 3 sigma | >= 0.3 %   | 0.92 %       | ss_cold, 30 samples      | pg_margin  | extracted core |
 | output noise, 10 Hz to 100 kHz  | <= 100 uVrms | 95.8 uVrms   | ff_hot                   | noise      | extracted core |
-| output noise at 2.4 V, 85 C     | <= 100 uVrms | 104.5 uVrms  | ss, missed               | noise      | extracted core |
-| wake peak input current         | <= 25 mA     | 19.3 mA      | ff_hot                   | wake       | extracted core |
-| Gm(s) lag at 7 MHz, 2.4 V, 85 C | <= 35 deg    | 41.3 deg     | ss, missed               | gmz        | extracted nv_gmz |
+| output noise at 2.4 V, 85 C     | <= 100 uVrms | 104.6 uVrms  | ss, missed               | noise      | extracted core |
+| wake peak input current         | <= 25 mA     | 19.4 mA      | ff_hot                   | wake       | extracted core |
+| Gm(s) lag at 7 MHz, 2.4 V, 85 C | <= 35 deg    | 41.1 deg     | ss, missed               | gmz        | extracted nv_gmz |
 | loop zero at 2.4 V, 85 C        | 150 to 260 kHz | 147.8 kHz  | ss, missed               | gmz        | extracted nv_gmz |
 
 The three missed rows stand in signoff/pending with their reasons. The sequencer counts ten clock
@@ -85,8 +87,8 @@ The rows of the model, the logic and the flow come from the same run. They are l
 
 | Row                        | Limit       | Worst      | Where              | Bench      | View               |
 |----------------------------|-------------|------------|--------------------|------------|--------------------|
-| model against transistors, 1 uF and 1 ohm | <= 25 % | 6.67 % | ss_cold     | model      | model, extracted core |
-| model against transistors, 4.7 uF, no ESR | <= 25 % | 2.36 % | ff_hot      | model      | model, extracted core |
+| model against transistors, 1 uF and 1 ohm | <= 25 % | 6.62 % | ss_cold     | model      | model, extracted core |
+| model against transistors, 4.7 uF, no ESR | <= 25 % | 2.38 % | ff_hot      | model      | model, extracted core |
 | logic bench failures       | 0           | 0          | RTL                | logic      | model and RTL      |
 | unknown outputs after reset| 0           | 0          | RTL and netlist    | logic      | RTL, gate netlist  |
 | routing violations         | 0           | 0          | slow and fast      | flow       | routed layout      |
@@ -101,16 +103,16 @@ crossings`). Their table is in doc/design_notes.rst.
 
 ## 3. Loop Gain With and Without Gm(s)
 
-The plot shows the loop gain at 10 mA into 1 uF with no ESR from `signoff sim
-signoff/navela.toml loopgain --corner tt` with the extracted amplifier and Gm(s) cell. With the
-Gm(s) cell the loop crosses 0 dB at 275 kHz with 59.7 degrees of phase margin. The same loop
+The plot shows the loop gain at 10 mA into 1 uF with no ESR from the tt run of the loopgain bench
+in the sign-off run of section 2, with the extracted amplifier and Gm(s) cell. With the
+Gm(s) cell the loop crosses 0 dB at 275 kHz with 59.6 degrees of phase margin. The same loop
 without the cell, its divider alone between VOUT and FB, crosses at 206 kHz with 12.5 degrees.
 The cell's zero near 200 kHz lifts the phase by about 47 degrees at crossover, as in the
 reference paper's section 4.2, where the margin rose from -6.6 to 52 degrees.
 
 ![Loop gain at 10 mA](doc/loop_gain.png)
 
-The Gm(s) cell's own transfer, from `signoff sim signoff/navela.toml gmz --corner tt` on the
+The Gm(s) cell's own transfer, from the tt run of the gmz bench in the same sign-off run on the
 extracted cell, is drawn as an equivalent capacitance and its lag from an ideal capacitor.
 
 ![Gm(s) transfer](doc/gmz_response.png)
