@@ -25,11 +25,13 @@ section 5.
 - 10 mA load, 1.8 V output, 2.4 to 3.6 V input, -20 to 85 C
 - Stable with any ceramic capacitor of 1 to 4.7 uF and ESR of 0 to 1 ohm, 58.3 degrees or more
 - 58.1 uA ground current at no load, 0.13 uA in power-down at 85 C
-- Wake-up from EN to power-good in 733 us or less into 2.2 uF and 1 mA, 19.4 mA peak input
+- Wake-up from EN to power-good into 2.2 uF and 1 mA in 733 us or less at the sign-off corners
+  and 803 us or less at the range crossings of the design notes, section 3, 19.4 mA peak input
 - PSRR of 51.6 dB at 1 kHz and 32.8 dB at 100 kHz at 2.4 V and 10 mA
 - Output noise of 95.8 uVrms or less from 10 Hz to 100 kHz at 10 mA
 - Power-good after eight consecutive high samples of a 98% comparator
-- Output error untrimmed, 1.5% or less over line, load, corners and mismatch
+- Output error untrimmed, 1.5% or less from 50 uA to 10 mA over line, corners and ten mismatch
+  samples
 
 2. Block Diagram
 ================
@@ -74,7 +76,10 @@ PG      output     VLOGIC          power-good
 4. Operating Conditions
 =======================
 
-The figures of section 5 hold over the conditions below.
+The regulator works over the conditions below. The figures of section 5 are the worst at the
+three sign-off corners that follow the table, and at the extra supply and temperature that some
+rows name. Between the corners a figure can be worse, as the range crossings of the design notes,
+section 3, show for the wake-up time.
 
 =============================  ================  ============================================
 Condition                      Range             Note
@@ -230,11 +235,11 @@ and the power-good threshold both follow it.
 8.3 Output Error
 ----------------
 
-The output is not trimmed. Its error over line, load, corners and ten mismatch samples stays
-within 1.5% of 1.8 V in the sign-off run of section 5, against the 3% limit. The accuracy run includes the
-offset of the amplifier, the Gm(s) cell's DC current through the divider's upper resistor, the
-divider's mismatch and VREFH's. The reference itself is taken as exact, so a bandgap's own error
-adds to these figures.
+The output is not trimmed. Its error from 50 uA to 10 mA over line, corners and ten mismatch samples
+stays within 1.5% of 1.8 V in the sign-off run of section 5, against the 3% limit. The run does not
+include no load. It includes the offset of the amplifier, the Gm(s) cell's DC current through the
+divider's upper resistor, the divider's mismatch and VREFH's. The reference itself is taken as
+exact, so a bandgap's own error adds to these figures.
 
 The settled output must also lie above the power-good comparator's rising trip, 98% of 1.8 V, on
 every die, or PG never asserts. Over 30 mismatch samples at each corner the settled output at 1 mA
