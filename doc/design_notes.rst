@@ -335,7 +335,7 @@ larger cell bias runs the L = 20 stacks out of headroom at 2.4 V and -20 C. Wide
 units (W 7.5 and W 3.5) leave a ratio error that put 145 to 278 nA into FB. The last change was
 estimated on the extracted netlist with copies of its units, and it would need a new start-up
 kick and a redrawn array for a 1.1 degree margin. None is taken, so row gmz_phase_hot stays in
-signoff/pending. The loop keeps 66.0 degrees or more of phase margin at the hot crossings, so the
+signoff/pending. The loop keeps 61.8 degrees or more of phase margin at the hot crossings, so the
 row's budget of one 10 MHz pole is broken without the regulator losing its margin.
 
 The power-good margin of note 1.32 was met in the amplifier, so the Gm(s) cell did not change.
