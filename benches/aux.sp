@@ -56,6 +56,7 @@ VCOPY copy_top 0 dc 0 ac 0
 XCOPY copy_top 0 0 sky130_fd_pr__res_high_po_0p35 L=1 mult=1 m=1
 
 .control
+set num_threads=1
 * Tian's formula, as in "Striving for small-signal stability" (M. Tian et al.)
 foreach level 0 0.9 1.8 1.9
   alter vout_src dc = $level

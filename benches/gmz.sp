@@ -70,6 +70,7 @@ VFB_STEP  fb_step 0 0.6
 XSTEP vin_step 0 vout_quiet fb_step ib_step en_step enb_step nv_gmz
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op

@@ -38,6 +38,7 @@ XBOT_REF   fb_ref  0       0 sky130_fd_pr__res_high_po_0p35 L=49.3 mult=1 m=1
 XEA_REF    vdd fb_ref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=7 L=4 nf=1 mult=1 m=1
 
 .control
+set num_threads=1
 * The cell adds s R_top K C1 to the divider's transfer: its zero is where
 * the ratio of the two FB nodes leads by 45 degrees
 ac dec 40 1k 100meg
