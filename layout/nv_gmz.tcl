@@ -310,7 +310,8 @@ proc small_p {name w l nf x {align top}} {
 # Boost amplifier, common gate device and their switches. The offsets put
 # the source cascode's middle strip over the common gate drain, clear of
 # the load, and each switch's drain under the net it parks.
-set x_input   [expr {$left_edge + 4.435}]
+# Boost amplifier column as wide as a two-finger L 3 PMOS, so the offsets below hold
+set x_input   [expr {$left_edge + [mos_width p 3 2] / 2.0}]
 set x_cascode [expr {$x_input + 6.475}]
 set x_fold    [expr {$x_cascode + 0.395}]
 
